@@ -1,0 +1,1 @@
+"""Pulse measurements on ngspice transient records."""
