@@ -51,8 +51,8 @@ XBD4 D4IN 0 0 LOGIC LOGIC D4 sky130_fd_sc_hd__buf_2
 XBD5 D5IN 0 0 LOGIC LOGIC D5 sky130_fd_sc_hd__buf_2
 XBD6 D6IN 0 0 LOGIC LOGIC D6 sky130_fd_sc_hd__buf_2
 
-* Bias, trim DAC and core only, wired as in the macro top. The driver and prescaler are
-* left out to keep the run short: neither loads NBIAS, NCAS, ITRIM or the core's supply.
+* bias, trim DAC and core, wired as in the macro top
+* driver and prescaler left out to keep the run short: neither loads NBIAS, NCAS, ITRIM or VDDCORE
 XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
 XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 XCORE VDDCORE VSS ITRIM ON INV SP SN CP CN core

@@ -18,10 +18,10 @@ XCLAMPP OUTP ONB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=
 XDUMMYN OUTN VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCLAMPN OUTN ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDUMMYP OUTP VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* input tail, 7.5 x the reference diode
+* input tail, 7.5 x ITRIM
 XTAIL TAIL NTAIL TAILSW VSS sky130_fd_pr__nfet_01v8 W=36 L=0.3 nf=8 ad=5.87 as=6.53 pd=44.6 ps=49.6
 XTAILSW TAILSW ON VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.92 as=4.35 pd=30.2 ps=33.5
-* latch tail, 2.5 x the reference diode. Below 2 x the latch loses its hysteresis
+* latch tail, 2.5 x ITRIM. Below 2 x the latch loses its hysteresis
 * at the high codes and the ring stops; above 3 x the trim range shrinks.
 XLATCHTAIL LATCH NTAIL LATCHSW VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 nf=4 ad=2.18 as=2.61 pd=15.5 ps=18.6
 XLATCHSW LATCHSW ON VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=2.18 as=2.61 pd=15.5 ps=18.6
@@ -40,11 +40,12 @@ XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.
 * reference diode; the trim DAC sinks ITRIM from it. Wide and short, so that ITRIM sits
 * well above the DAC's cascode headroom at ss_cold.
 XREF ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=7.83 as=8.7 pd=55.2 ps=61.3
-XREFOUT NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=7.83 as=8.7 pd=55.2 ps=61.3
-* tail diode, with a series device matching the tail switch. 6.2 rather than 4.8
+* copy at a quarter of ITRIM, to spend less of the pulse energy in the reference
+XREFOUT NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=19.2 ps=19.2
+* tail diode, with a series device matching the tail switch. 1.55 rather than 1.2
 * takes out the short reference mirror's gain of 1.3 at tt.
-XTAILREF NTAIL NTAIL TAILREFSW VSS sky130_fd_pr__nfet_01v8 W=6.2 L=0.3 nf=1 ad=1.8 as=1.8 pd=13 ps=13
-XTAILREFSW TAILREFSW VDD VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=0.15 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
+XTAILREF NTAIL NTAIL TAILREFSW VSS sky130_fd_pr__nfet_01v8 W=1.55 L=0.3 nf=1 ad=0.45 as=0.45 pd=3.68 ps=3.68
+XTAILREFSW TAILREFSW VDD VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.15 nf=1 ad=0.305 as=0.305 pd=2.68 ps=2.68
 
 * ON buffering. ONI must lead ONB: the tails and the OUTN clamps act first, so that
 * the first stage pulls its OUTN down before the loads turn on. With the
@@ -68,13 +69,13 @@ XBUFAP VDD VSS AP APB ring_inverter wp=1.2 wn=0.6
 XBUFAN VDD VSS AN ANB ring_inverter wp=1.2 wn=0.6
 XBUFBP VDD VSS BP BPB ring_inverter wp=1.2 wn=0.6
 XBUFBN VDD VSS BN BNB ring_inverter wp=1.2 wn=0.6
-XMIDAP VDD VSS APB APM ring_inverter wp=2.4 wn=0.6
-XMIDAN VDD VSS ANB ANM ring_inverter wp=2.4 wn=0.6
-XMIDBP VDD VSS BPB BPM ring_inverter wp=2.4 wn=0.6
-XMIDBN VDD VSS BNB BNM ring_inverter wp=2.4 wn=0.6
+XMIDAP VDD VSS APB APM ring_inverter wp=3 wn=0.75
+XMIDAN VDD VSS ANB ANM ring_inverter wp=3 wn=0.75
+XMIDBP VDD VSS BPB BPM ring_inverter wp=3 wn=0.75
+XMIDBN VDD VSS BNB BNM ring_inverter wp=3 wn=0.75
 * taps, RP/RN to the swap and CP/CN to the prescaler
-XTAPRP VDD VSS BPM RP ring_inverter wp=3.6 wn=1.8
-XTAPRN VDD VSS BNM RN ring_inverter wp=3.6 wn=1.8
+XTAPRP VDD VSS BPM RP ring_inverter wp=6 wn=3
+XTAPRN VDD VSS BNM RN ring_inverter wp=6 wn=3
 XTAPCP VDD VSS BPM CP ring_inverter wp=1.8 wn=0.9
 XTAPCN VDD VSS BNM CN ring_inverter wp=1.8 wn=0.9
 

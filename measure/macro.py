@@ -13,6 +13,9 @@ from measure.rawfile import MeasureError, find_vector, read_raw
 PULSE_V = 0.1
 IDLE_V = 0.05
 
+# a pulse carries at least this many carrier cycles
+CARRIER_CYCLES = 8
+
 # slot window around its start
 SLOT_LEAD_S = 0.5e-9
 SLOT_LENGTH_S = 6e-9
@@ -31,7 +34,7 @@ def parse_windows(text):
 
 
 def parse_slots(text):
-    """START:SPACING:PATTERN, with + a pulse in phase with the first one, - an inverted pulse, 0 none."""
+    """START:SPACING:PATTERN, with + a pulse of DATA 1, - one of DATA 0 (inverted), 0 no pulse."""
     parts = text.split(":")
     try:
         start, spacing = float(parts[0]), float(parts[1])
@@ -67,6 +70,12 @@ def slot_phase(time, diff, edge, frequency):
     return np.angle(np.sum(values * np.exp(-2j * np.pi * frequency * (grid - edge)))), values
 
 
+def carrier_cycles(values):
+    """Half-cycles of a carrier counted as sign changes between samples above IDLE_V, halved."""
+    signs = np.sign(values[np.abs(values) > IDLE_V])
+    return np.count_nonzero(np.diff(signs)) / 2
+
+
 def slot_errors(time, diff, on, slots):
     """Missing, extra and wrongly keyed pulses over the slots, and output before the first slot."""
     level = (on.max() + on.min()) / 2
@@ -95,15 +104,20 @@ def slot_errors(time, diff, on, slots):
             errors += 1
             notes.append(f"missing pulse at {start * 1e9:.1f} ns")
             continue
+        _, values = slot_phase(time, diff, edges[0], 0.0)
+        if carrier_cycles(values) < CARRIER_CYCLES:
+            errors += 1
+            notes.append(f"no carrier at {start * 1e9:.1f} ns ({carrier_cycles(values):.1f} cycles)")
+            continue
+        sign = 0.0 if symbol == "+" else np.pi
         if reference is None:
-            _, values = slot_phase(time, diff, edges[0], 0.0)
             frequency, magnitude = spectrum(values)
             carrier = frequency > 1e9
             reference_hz = frequency[carrier][np.argmax(magnitude[carrier])]
-            reference = (slot_phase(time, diff, edges[0], reference_hz)[0], reference_hz)
-        phase = slot_phase(time, diff, edges[0], reference[1])[0]
+            reference = (slot_phase(time, diff, edges[0], reference_hz)[0] - sign, reference_hz)
+        phase = slot_phase(time, diff, edges[0], reference[1])[0] - sign
         offset = np.degrees(abs(np.angle(np.exp(1j * (phase - reference[0])))))
-        if (symbol == "+") != (offset < 90):
+        if offset >= 90:
             errors += 1
             notes.append(f"wrong polarity at {start * 1e9:.1f} ns ({offset:.0f} deg from the first pulse)")
     return errors, notes

@@ -73,7 +73,10 @@ def cycle_averages(time, current, bounds):
 
 
 def settle_time(path):
-    """Seconds from PDB rising to the end of the last cycle outside the band."""
+    """Seconds from PDB rising to the end of the last cycle outside the band.
+
+    With no cycle outside, the start of the first cycle: the current before it is not measured.
+    """
     time, pdb, clock, current = load_record(path)
     edge = rising_edge(time, pdb, "v(pdb)", path)
     if time[-1] < edge + REFERENCE_DELAY_S:

@@ -13,7 +13,7 @@ SLOT_START = 50e-9
 SLOT_SPACING = 10e-9
 
 
-def record(path, ratio=64, pattern="+-+0", flip=None, skip=None, extra=None, early=False):
+def record(path, ratio=64, pattern="+-+0", flip=None, skip=None, extra=None, early=False, flat=None):
     """Clock and divided clock, then one slot per symbol; flip, skip and extra plant faults."""
     time = uneven_time(SLOT_START + SLOT_SPACING * len(pattern), seed=3)
     clock = VDD * (np.sin(2 * np.pi * CLOCK_HZ * time) > 0)
@@ -31,7 +31,8 @@ def record(path, ratio=64, pattern="+-+0", flip=None, skip=None, extra=None, ear
         sign = -1.0 if (symbol == "-") != (number == flip) else 1.0
         delay = time - edge
         inside = (delay >= 0) & (delay < 3e-9)
-        diff += np.where(inside, sign * 0.3 * np.sin(2 * np.pi * CHANNEL_HZ * delay), 0.0)
+        carrier = 1.0 if number == flat else np.sin(2 * np.pi * CHANNEL_HZ * delay)
+        diff += np.where(inside, sign * 0.3 * carrier, 0.0)
         on += VDD * inside
     if early:
         diff += np.where((time > 20e-9) & (time < 21e-9), 0.2 * np.sin(2 * np.pi * CHANNEL_HZ * time), 0.0)
@@ -68,6 +69,10 @@ def test_swapped_symbols_are_caught(tmp_path):
 
 def test_missing_pulse_is_caught(tmp_path):
     assert errors(record(tmp_path, skip=2))[0] == 1
+
+
+def test_pulse_without_carrier_is_caught(tmp_path):
+    assert errors(record(tmp_path, flat=0))[0] == 1
 
 
 def test_extra_pulse_is_caught(tmp_path):

@@ -1,0 +1,99 @@
+# diegate
+
+diegate is a SKY130 hard macro for a microcontroller that emits 3 ns IR-UWB pulses centred on 4492.8 MHz, the IEEE 802.15.4 channel 3. A two-stage differential ring oscillator is gated by ON, so each pulse is a burst of about 13 carrier cycles: there is no mixer and no LC tank. BPSK swaps the ring's two outputs between pulses, OOK leaves ON low, and PDB powers everything down between pulses. A 7-bit current trim, found once per die by a search and stored in fuses, is meant to take out the ring's process spread.
+
+The ring starts from a frozen state. While ON is low each stage holds OUT = 0 with its loads and tails off, and the crossed loop closure asks the first stage for a 1. When ON rises the first stage leaves that state within one stage delay, in the same direction every time, so the envelope needs no noise to grow and the two BPSK symbols are copies of each other up to the swap.
+
+```
+            PDB   IREF                D0..D6                  INV   ON
+             |     |                    |                      |     |
+             v     v                    v                      v     v
+          +--------+  NBIAS,NCAS  +-----------+  ITRIM  +---------------------+
+          |  bias  |------------->|  trimdac  |-------->| core                |
+          +--------+              +-----------+         |  ring --RP/RN--> swap --SP/SN--+
+              | NSCL                                    |   |                 |          |
+              v                                         +---|-----------------+          v
+          +-----------+   CP/CN                             |                      +----------+
+   PEN -->| prescaler |<------------------------------------+               DRV -->|  driver  |--> OUTP
+          +-----------+                                                            |          |--> OUTN
+              |                                                                    +----------+
+              v DIV (to the trim logic)                                      100 ohm antenna
+```
+
+## Pins
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
+| IREF | in | 10 uA sunk from the microcontroller's bias, enabled with PDB |
+| PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON |
+| ON | in | pulse window, 3.0 ns high for a pulse |
+| DRV | in | output stage enable; follows ON in mission mode, low in trim mode |
+| INV | in | BPSK polarity (INV = not DATA), latched while ON is high |
+| PEN | in | prescaler enable, high in trim mode only |
+| D0 to D6 | in | trim code (D0 the LSB) |
+| OUTP, OUTN | out | to the 100 ohm differential antenna |
+| DIV | out | ring frequency / 64, for the trim search |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason for each size beside the device. `blocks/diegate.spice` is the macro top; it wires the leaves, gives the core and the driver their own supply branches and carries MIM decoupling.
+
+| Block | File | Job |
+|---|---|---|
+| bias | `bias.spice` | cascoded NMOS mirror from IREF; NBIAS and NCAS for the DAC, NSCL for the prescaler; PDB low opens every branch |
+| trimdac | `trimdac.spice` | ITRIM = base + code x LSB (0.25 uA); 127 repeated unit sources grouped 1 to 64 with a shared cascode and steering per bit |
+| ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS triode loads), the frozen-state clamps, and CMOS output chains to RP/RN and CP/CN |
+| swap | `swap.spice` | crossed transmission gates for BPSK; INV is latched while ON is high |
+| core | `core.spice` | ring and swap, the block to be drawn |
+| driver | `driver.spice` | tapered push-pull into 100 ohm; DRV low holds both outputs low while the taper still switches |
+| prescaler | `prescaler.spice` | SCL divide-by-2, SCL-to-CMOS converter, five TSPC divide-by-2 stages; PEN low clamps every node |
+
+## Results
+
+All figures below come from transistor-level schematics with junction areas and estimated wire loads; no block is drawn yet, so nothing here is from an extracted layout, and the model is not built. Each figure names the run that made it.
+
+The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp`, an ideal ITRIM sink, 20 fF on RP/RN and 15 fF on CP/CN), schematic:
+
+| Corner | Code 0 | Code 64 | Code 127 |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 4653 MHz | 4514 MHz | 4428 MHz |
+| ss, 1.62 V, 0 C | 3093 MHz | 2967 MHz | 2892 MHz |
+| ff, 1.98 V, 85 C | 5537 MHz | 5485 MHz | 5447 MHz |
+
+The frequency falls as the code rises, the fixed-code spread at code 64 is 1.85, and the 5.4 GHz goal at ss_cold and code 127 is missed. The failure note on the ring's frequency gives the analysis.
+
+The whole macro at tt, schematic, from the benches that `signoff` runs:
+
+| Figure | Value | Run |
+|---|---|---|
+| FIGURES | | |
+
+`signoff/pending` lists every row that is not met, with its best figure and the reason.
+
+## Tools
+
+The project needs ngspice (45 here), the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+
+On a fresh machine these two commands do all the set-up, the first installing the Python packages it needs:
+
+    make pulse      # the main job: trim search and two pulses at tt on the whole macro
+    make test       # the measurement code's tests
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make pulse CORNER=ss TEMP=0 CODE=74` | runs the pulse bench on the whole macro and writes one 3 ns pulse per DATA value to `build/pulse/pulse.raw`; without CODE it runs the trim search on transistors first |
+| `make spectrum` | prints the -10 dB bandwidth, the first sidelobe and the BPSK phase error of that record |
+| `make test` | runs the pytest suite |
+| `make signoff` | `signoff run signoff/diegate.toml` |
+| `make ring` | the ring's frequency at codes 0, 64 and 127 at the three corners |
+| `make trim`, `make layout`, `make extract`, `make model-check` | not built yet; they stop with a message |
+
+CORNER is the process (tt, ss or ff) and sets the supply to 1.8, 1.62 or 1.98 V unless VDD is given.
+
+## Documents
+
+- `doc/design_review.rst`: the review's findings and the test or run that covers each.
+- `doc/failures/`: one note for each design failure met, with its cause and fix.
