@@ -26,7 +26,7 @@ $(DEPS): requirements.txt
 pulse: $(DEPS)
 	$(PYTHON) scripts/run_deck.py benches/pulse.sp $(PULSE_DIR) --process $(CORNER) --temp $(TEMP) --vdd $(VDD) \
 		$(if $(CODE),--set "set fixed=$(CODE)")
-	$(PYTHON) -m measure.pulse $(PULSE_DIR)/pulse.raw --data 1,0
+	@echo "record: $(PULSE_DIR)/pulse.raw"
 
 spectrum: $(DEPS)
 	$(PYTHON) -m measure.spectrum $(PULSE_DIR)/pulse.raw --data 1,0

@@ -1,9 +1,9 @@
 * diegate driver: tapered push-pull into the 100 ohm antenna
 
 * inverter with its own sizes
-.subckt driver_inverter VDD VSS IN OUT wp=1 wn=0.5 nf=1
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf={nf} ad={0.29*wp/nf*(nf+1)/2} as={0.29*wp/nf*(nf+1)/2} pd={(2*wp/nf+0.58)*(nf+1)/2} ps={(2*wp/nf+0.58)*(nf+1)/2}
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf={nf} ad={0.29*wn/nf*(nf+1)/2} as={0.29*wn/nf*(nf+1)/2} pd={(2*wn/nf+0.58)*(nf+1)/2} ps={(2*wn/nf+0.58)*(nf+1)/2}
+.subckt driver_inverter VDD VSS IN OUT wp=1 wn=0.5 nfp=1
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf={nfp} ad={0.29*wp/nfp*(nfp+1)/2} as={0.29*wp/nfp*(nfp+1)/2} pd={(2*wp/nfp+0.58)*(nfp+1)/2} ps={(2*wp/nfp+0.58)*(nfp+1)/2}
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends
 
 * One output: pull-up enabled by ENABLEB low, and a hold device keeps OUT low
@@ -32,8 +32,8 @@ XT2P VDD VSS T1P T2P driver_inverter wp=4 wn=2
 XT2N VDD VSS T1N T2N driver_inverter wp=4 wn=2
 XK2P VDD VSS T2P T2N driver_inverter wp=0.6 wn=0.42
 XK2N VDD VSS T2N T2P driver_inverter wp=0.6 wn=0.42
-XT3P VDD VSS T2P GATEP driver_inverter wp=12 wn=6 nf=2
-XT3N VDD VSS T2N GATEN driver_inverter wp=12 wn=6 nf=2
+XT3P VDD VSS T2P GATEP driver_inverter wp=12 wn=6 nfp=2
+XT3N VDD VSS T2N GATEN driver_inverter wp=12 wn=6 nfp=2
 XK3P VDD VSS GATEP GATEN driver_inverter wp=3 wn=1.5
 XK3N VDD VSS GATEN GATEP driver_inverter wp=3 wn=1.5
 XOUTPUTP VDD VSS GATEP ENABLEB OUTP driver_output

@@ -30,7 +30,7 @@ carries it.
      - A 7-bit code cannot cover a device-limited corner spread at a fine LSB.
      - serious
      - Frequency was to follow the tail current. The kept ring's frequency is
-       device-limited: fixed-code spread 1.85 (1.37 allowed), 5% of frequency
+       device-limited: fixed-code spread 1.87 (1.37 allowed), 7% of frequency
        over the code range at tt. *Open.*
      - ``make ring``; the README's ring table.
    * - DR3

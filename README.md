@@ -57,17 +57,25 @@ The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp`, an i
 
 | Corner | Code 0 | Code 64 | Code 127 |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 4653 MHz | 4514 MHz | 4428 MHz |
-| ss, 1.62 V, 0 C | 3093 MHz | 2967 MHz | 2892 MHz |
-| ff, 1.98 V, 85 C | 5537 MHz | 5485 MHz | 5447 MHz |
+| tt, 1.8 V, 27 C | 4776 MHz | 4570 MHz | 4451 MHz |
+| ss, 1.62 V, 0 C | 3105 MHz | 2948 MHz | 2865 MHz |
+| ff, 1.98 V, 85 C | 5586 MHz | 5523 MHz | 5478 MHz |
 
-The frequency falls as the code rises, the fixed-code spread at code 64 is 1.85, and the 5.4 GHz goal at ss_cold and code 127 is missed. The failure note on the ring's frequency gives the analysis.
+The frequency falls as the code rises, the fixed-code spread at code 64 is 1.87, and the 5.4 GHz goal at ss_cold and code 127 is missed by 2.5 GHz. The failure note on the ring's frequency gives the analysis.
 
-The whole macro at tt, schematic, from the benches that `signoff` runs:
+The whole macro, schematic. "Sign-off run" is a whole `signoff run signoff/diegate.toml` made before the power-down headers and the driver's finger fix went in; "hand run" is `scripts/run_deck.py` on the bench after them.
 
 | Figure | Value | Run |
 |---|---|---|
-| FIGURES | | |
+| ring periods per DIV period, codes 0 and 127 | 64 and 64 at tt and ff_hot; edges dropped at ss_cold | macro bench, sign-off run |
+| keyed pulses that carry 8 or more carrier cycles | 0 of 6 at tt | macro bench, sign-off run and hand run |
+| trim search at tt | code 97, 4488 MHz in trim mode | pulse bench, sign-off run |
+| differential peak at tt | 432 mV (a DC step, see below) | pulse bench, sign-off run |
+| energy per pulse at tt | 102.5 pJ (limit 100) | energy bench, sign-off run |
+| standby power, tt / ss_cold / ff_hot | 0.010 / 0.005 / 0.62 uW (limit 5) | standby bench, hand runs |
+| bias settling to 0.2%, tt, code 0 | 12.7 ns | bias bench, sign-off run |
+
+The ring runs in the macro, but the carrier does not reach the antenna: the driver passes the frozen state as a DC step and the output chain drops most carrier cycles (the failure note on the output chain). The pulse figures therefore measure that step, and `function_typical` is not met.
 
 `signoff/pending` lists every row that is not met, with its best figure and the reason.
 

@@ -19,15 +19,7 @@ The latch must win against the loads at the balanced point, or two stages have t
 
 ## Where it stands
 
-The kept ring, from `make ring` (schematic, ideal ITRIM sink, 20 fF on RP/RN and 15 fF on CP/CN):
-
-| Corner | Code 0 (75 uA) | Code 64 (91 uA) | Code 127 (107 uA) |
-|---|---|---|---|
-| tt | 4653 MHz | 4514 MHz | 4428 MHz |
-| ss_cold | 3093 MHz | 2967 MHz | 2892 MHz |
-| ff_hot | 5537 MHz | 5485 MHz | 5447 MHz |
-
-The DR1 gate (5.4 GHz at ss_cold, code 127) is missed by 2.5 GHz, the fixed-code spread is 1.85 against 1.37, and the code range spans 5% of frequency at tt against the 42% of current. 4492.8 MHz lies inside the code range only at tt. Every corner row that needs the trim stays pending.
+The kept ring's frequencies are in the README's ring table (`make ring`, schematic). The DR1 gate (5.4 GHz at ss_cold, code 127) is missed by 2.5 GHz, the fixed-code spread is 1.87 against 1.37, and the code range spans 7% of frequency at tt against the 42% of current. 4492.8 MHz lies inside the code range only at tt. Every corner row that needs the trim stays pending.
 
 ## Next
 

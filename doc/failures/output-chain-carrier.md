@@ -1,0 +1,22 @@
+# The carrier does not reach the antenna
+
+The ring runs at every corner and code on its own bench, and in the macro it runs in trim mode (the prescaler counts exactly 64 ring periods per DIV period at codes 0 and 127 at tt and ff_hot). In a pulse, though, the antenna sees first a DC step of about 0.34 V, the frozen state passed through the driver, and then a carrier of only a few cycles near the end of the 3 ns window. The macro bench counts 6 keyed pulses with fewer than 8 carrier cycles at tt, so function_typical is unmet.
+
+## Cause
+
+Each interface after the ring is a CMOS inverter whose threshold must sit at the middle of a carrier that is nearly sinusoidal at 4.5 GHz. The ring's nodes rise slowly and fall fast, the taps, the swap's transmission gates and the driver's input load then shift the carrier's centre, and each inverter that sees a carrier off its threshold narrows one half-cycle until the next stage drops it. Tried on a pulse-mode deck at code 64, tt:
+
+| Change | Result |
+|---|---|
+| taps 3.6/1.8, swap gates 1/2 um, plain driver taper | SP swings 0.15 to 1.1 V; the taper's output stage stops after two cycles |
+| swap gates 2.5/5 um, taps 6/3 | SP swings 0.2 to 1.3 V; carrier appears after 1.5 ns, with gaps |
+| cross-coupled keepers in the driver taper | the keepers latch while the two sides are not yet complementary |
+| taper input 1/1 and 0.84/1.2 (threshold lowered) | no carrier |
+| tap NMOS 2, 2.5 and 1.5 um (carrier centre raised) | SP/SN sit above the taper's threshold; no carrier |
+| DCVSL converter at the ring's nodes | its outputs latch |
+
+The result swings from no carrier to a usable one over a few hundred millivolts of offset, so no inverter sizing is robust over corners and mismatch.
+
+## Next
+
+Each stage after the ring needs its threshold set by the signal rather than by sizing: AC coupling into inverters biased at their own threshold (with the bias switched off while ON is low, so the frozen state draws no current), or a differential amplifier chain that keeps the carrier's crossing points. The taps must also hold RP = RN while ON is low, so the driver does not pass the frozen state as a DC step.
