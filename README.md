@@ -63,19 +63,18 @@ The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp`, an i
 
 The frequency falls as the code rises, the fixed-code spread at code 64 is 1.87, and the 5.4 GHz goal at ss_cold and code 127 is missed by 2.5 GHz. The failure note on the ring's frequency gives the analysis.
 
-The whole macro, schematic. "Sign-off run" is a whole `signoff run signoff/diegate.toml` made before the power-down headers and the driver's finger fix went in; "hand run" is `scripts/run_deck.py` on the bench after them.
+The whole macro, schematic, from the CI sign-off run (`signoff run signoff/diegate.toml`, 2026-12-22):
 
-| Figure | Value | Run |
+| Figure | Value | Bench |
 |---|---|---|
-| ring periods per DIV period, codes 0 and 127 | 64 and 64 at tt and ff_hot; edges dropped at ss_cold | macro bench, sign-off run |
-| keyed pulses that carry 8 or more carrier cycles | 0 of 6 at tt | macro bench, sign-off run and hand run |
-| trim search at tt | code 97, 4488 MHz in trim mode | pulse bench, sign-off run |
-| differential peak at tt | 432 mV (a DC step, see below) | pulse bench, sign-off run |
-| energy per pulse at tt | 102.5 pJ (limit 100) | energy bench, sign-off run |
-| standby power, tt / ss_cold / ff_hot | 0.010 / 0.005 / 0.62 uW (limit 5) | standby bench, hand runs |
-| bias settling to 0.2%, tt, code 0 | 12.7 ns | bias bench, sign-off run |
+| ring periods per DIV period, codes 0 and 127 | 64 and 64 at tt and ff_hot; DIV stops at ss_cold | macro |
+| keyed pulses that carry 8 or more carrier cycles | 0 of 6 at tt and ff_hot | macro |
+| trim search, nominal tt | code 30, 4480.9 MHz in trim mode | pulse |
+| energy per pulse, tt | 103.9 pJ (limit 100) | energy |
+| standby power, tt / ss_cold / ff_hot | 0.010 / 0.006 / 0.63 uW (limit 5) | standby |
+| bias settling to 0.2%, tt, code 0 | 12.7 ns (code 127 does not settle) | bias |
 
-The ring runs in the macro, but the carrier does not reach the antenna: the driver passes the frozen state as a DC step and the output chain drops most carrier cycles (the failure note on the output chain). The pulse figures therefore measure that step, and `function_typical` is not met.
+The ring runs in the macro and the trim search finds 4492.8 MHz at tt in trim mode, but the carrier does not reach the antenna: the driver passes the frozen state as a DC step and the output chain drops most carrier cycles (the failure note on the output chain). The pulse rows therefore have no valid figure, and `function_typical` is not met. Only `standby_power` of the specification's rows is met.
 
 `signoff/pending` lists every row that is not met, with its best figure and the reason.
 
