@@ -1,12 +1,11 @@
 """Function errors of the diegate macro bench: prescaler ratio and a keyed pulse sequence."""
 
-import argparse
 import os
 import sys
 
 import numpy as np
 
-from measure.pulse import crossings, run, spectrum
+from measure.pulse import Parser, crossings, run, spectrum
 from measure.rawfile import MeasureError, find_vector, read_raw
 
 # levels that tell a pulse from an idle antenna
@@ -124,8 +123,7 @@ def slot_errors(time, diff, on, slots):
 
 
 def macro_figures(argv):
-    parser = argparse.ArgumentParser(prog="measure.macro")
-    parser.error = lambda message: (_ for _ in ()).throw(MeasureError(message))
+    parser = Parser(prog="measure.macro")
     parser.add_argument("raw", nargs="?")
     parser.add_argument("--signoff", action="store_true", help="read $SIGNOFF_DIR/macro.raw")
     parser.add_argument("--ratio", type=int, default=64)
