@@ -14,6 +14,7 @@ Each interface after the ring is a CMOS inverter whose threshold must sit at the
 | taper input 1/1 and 0.84/1.2 (threshold lowered) | no carrier |
 | tap NMOS 2, 2.5 and 1.5 um (carrier centre raised) | SP/SN sit above the taper's threshold; no carrier |
 | DCVSL converter at the ring's nodes | its outputs latch |
+| stronger chain: middle 4/1, taps 8/4, swap gates 4/7, taper input 2/1 | SP/SN sit at 1.0 to 1.8 V; no carrier |
 
 The result swings from no carrier to a usable one over a few hundred millivolts of offset, so no inverter sizing is robust over corners and mismatch.
 
