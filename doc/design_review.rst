@@ -72,6 +72,14 @@ carries it.
      - The prescaler clamps its converter and every TSPC node through static
        devices; the ring's frozen state defines every tap while ON is low.
      - standby bench, row standby_power.
+   * - DR8a
+     - Found on the schematic, not in the plan: with PDB low the short PMOS
+       devices of the core and the driver leak 3.5 uA at ff_hot, 7.7 uW
+       against 5 uW.
+     - serious
+     - A headers block (not in the plan's block list) opens the core's and the
+       driver's supply branches while PDB is low; 0.63 uW at ff_hot.
+     - standby bench, row standby_power; planted fault on the header gate.
    * - DR9
      - Dropped prescaler edges at search frequencies pass every bench.
      - serious

@@ -48,6 +48,7 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 | core | `core.spice` | ring and swap, the block to be drawn |
 | driver | `driver.spice` | tapered push-pull into 100 ohm; DRV low holds both outputs low while the taper still switches |
 | prescaler | `prescaler.spice` | SCL divide-by-2, SCL-to-CMOS converter, five TSPC divide-by-2 stages; PEN low clamps every node |
+| headers | `headers.spice` | PDB-gated PMOS switches (L=0.18) on the core's and the driver's supply branches, so their leakage stays out of the standby power |
 
 ## Results
 
