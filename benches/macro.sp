@@ -16,28 +16,34 @@ IREF VDD IREF 10u
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
-* Schedule. Trim mode from 22 ns at code 0, code 127 from 75 ns, then
-* mission mode from 140 ns with one slot every 20 ns: BPSK 1 0 1 1, OOK 1 0 1.
+* Schedule. Trim mode from 22 ns at code 0, code 127 from 180 ns, then mission
+* mode from 260 ns with one slot every 20 ns: BPSK 1 0 1 1, OOK 1 0 1.
+* The trim logic waits 16 reference cycles (1.6 us) after a code change before it
+* counts (the architecture, Trim), so the prescaler is checked from 78 ns after trim
+* mode starts and 25 ns after the code change. At code 0 the ring's bias takes about
+* 25 ns to start the ring and 60 ns more to settle, and a DIV period counted inside
+* that time held 65 ring periods.
 VPDBIN PDBIN 0 PWL(0 0 2n 0 2.1n {vdd})
-VPENIN PENIN 0 PWL(0 0 2n 0 2.1n {vdd} 140n {vdd} 140.1n 0)
-VONIN ONIN 0 PWL(0 0 22n 0 22.1n {vdd} 140n {vdd} 140.1n 0
-+ 160n 0 160.1n {vdd} 163n {vdd} 163.1n 0
-+ 180n 0 180.1n {vdd} 183n {vdd} 183.1n 0
-+ 200n 0 200.1n {vdd} 203n {vdd} 203.1n 0
-+ 220n 0 220.1n {vdd} 223n {vdd} 223.1n 0
-+ 240n 0 240.1n {vdd} 243n {vdd} 243.1n 0
-+ 280n 0 280.1n {vdd} 283n {vdd} 283.1n 0)
-VDRVIN DRVIN 0 PWL(0 0 160n 0 160.1n {vdd} 163n {vdd} 163.1n 0
-+ 180n 0 180.1n {vdd} 183n {vdd} 183.1n 0
-+ 200n 0 200.1n {vdd} 203n {vdd} 203.1n 0
-+ 220n 0 220.1n {vdd} 223n {vdd} 223.1n 0
-+ 240n 0 240.1n {vdd} 243n {vdd} 243.1n 0
-+ 280n 0 280.1n {vdd} 283n {vdd} 283.1n 0)
+VPENIN PENIN 0 PWL(0 0 2n 0 2.1n {vdd} 260n {vdd} 260.1n 0)
+VONIN ONIN 0 PWL(0 0 22n 0 22.1n {vdd} 260n {vdd} 260.1n 0
++ 280n 0 280.1n {vdd} 283n {vdd} 283.1n 0
++ 300n 0 300.1n {vdd} 303n {vdd} 303.1n 0
++ 320n 0 320.1n {vdd} 323n {vdd} 323.1n 0
++ 340n 0 340.1n {vdd} 343n {vdd} 343.1n 0
++ 360n 0 360.1n {vdd} 363n {vdd} 363.1n 0
++ 400n 0 400.1n {vdd} 403n {vdd} 403.1n 0)
+VDRVIN DRVIN 0 PWL(0 0
++ 280n 0 280.1n {vdd} 283n {vdd} 283.1n 0
++ 300n 0 300.1n {vdd} 303n {vdd} 303.1n 0
++ 320n 0 320.1n {vdd} 323n {vdd} 323.1n 0
++ 340n 0 340.1n {vdd} 343n {vdd} 343.1n 0
++ 360n 0 360.1n {vdd} 363n {vdd} 363.1n 0
++ 400n 0 400.1n {vdd} 403n {vdd} 403.1n 0)
 * INV = not DATA, moved 5 ns before each pulse
-VINVIN INVIN 0 PWL(0 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0)
+VINVIN INVIN 0 PWL(0 0 295n 0 295.1n {vdd} 315n {vdd} 315.1n 0)
 * code 0, then 127, then 64 for the pulses
-VLOWIN LOWIN 0 PWL(0 0 75n 0 75.1n {vdd} 140n {vdd} 140.1n 0)
-VHIGHIN HIGHIN 0 PWL(0 0 75n 0 75.1n {vdd})
+VLOWIN LOWIN 0 PWL(0 0 180n 0 180.1n {vdd} 260n {vdd} 260.1n 0)
+VHIGHIN HIGHIN 0 PWL(0 0 180n 0 180.1n {vdd})
 
 * logic pins through buf_2 cells on the logic supply
 XBPDB PDBIN 0 0 LOGIC LOGIC PDB sky130_fd_sc_hd__buf_2
@@ -63,8 +69,8 @@ CDIV DIV 0 5f
 
 .control
 set num_threads=1
-save v(xdut.cp) v(div) v(on) v(outp) v(outn)
-tran 1p 290n
-write macro.raw v(xdut.cp) v(div) v(on) v(outp) v(outn)
+save v(xdut.cp) v(xdut.cn) v(div) v(on) v(outp) v(outn)
+tran 5p 410n 0 10p
+write macro.raw v(xdut.cp) v(xdut.cn) v(div) v(on) v(outp) v(outn)
 .endc
 .end

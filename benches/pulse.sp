@@ -58,8 +58,8 @@ COUTN OUTN 0 100f
 CDIV DIV 0 5f
 
 * The search reads the ring at CP/CN over 20 periods (40 on the last step, as the
-* doubled window). Its frequency falls as the code rises, so a bit is kept while
-* the ring is still at or above 4492.8 MHz. A ring that does not run reads 0.
+* doubled window). A bit is kept while the ring is at or below 4492.8 MHz, the trim
+* logic's rule of a count at most TARGET. A ring that does not run reads 0.
 .control
 set num_threads=1
 * A code of 0 to 127 here skips the search (make pulse CODE=N). The search's state
@@ -108,6 +108,9 @@ while $step < 9
   set stop = "$&stop"
   reset
   tran 5p $stop 0 5p
+  * a failed meas keeps its old value, so both start at 0 in each new plot
+  let first = 0
+  let last = 0
   meas tran first when v(xdut.cp)=v(xdut.cn) cross=1 from=5n
   meas tran last when v(xdut.cp)=v(xdut.cn) cross=$crossing from=5n
   let frequency = 0
@@ -116,7 +119,7 @@ while $step < 9
   end
   let error = abs(frequency - 4492.8e6)
   if $step < 7
-    if frequency >= 4492.8e6
+    if frequency <= 4492.8e6
       set code = $trial
     end
     let half = $weight/2

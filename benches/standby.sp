@@ -45,7 +45,9 @@ CDIV DIV 0 5f
 .control
 set num_threads=1
 tran 100p 4.05u 0 2n
-meas tran running_ua avg i(vsupply) from=25n to=40n
+meas tran running_current avg i(vsupply) from=25n to=40n
+let running_ma = -running_current*1e3
+echo "running_ma = $&running_ma"
 meas tran standby_current avg i(vsupply) from=2.043u to=4.043u
 let power_uw = -standby_current*v(supply)[0]*1e6
 echo "power_uw = $&power_uw"

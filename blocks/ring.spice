@@ -1,86 +1,190 @@
-* diegate ring: two gated current-mode stages with latch loads
+* diegate ring: two gated current-mode latch stages with replica-held swing, CML taps
+* and the converter to CMOS
+.include converter.spice
 
-* One stage, OUT = IN AND ON. While ON is low the loads and tails are off,
-* OUTP is clamped to VSS and OUTN to VDD, so the frozen state draws no current.
-* A load left on would carry current from the OUTN clamp to the OUTP clamp.
-.subckt ring_stage VDD VSS INP INN ON ONB NTAIL OUTP OUTN
-* input pair, LVT for headroom at 1.62 V
-XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* latch pair on its own tail; its hysteresis lets two stages oscillate
-XLATP OUTP OUTN LATCH VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLATN OUTN OUTP LATCH VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* triode loads, switched off by ONB; 1.5 puts 4492.8 MHz near code 50 at tt
-XLOADP OUTP ONB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLOADN OUTN ONB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* frozen-state clamps, with dummies for symmetric loading
-XCLAMPP OUTP ONB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDUMMYN OUTN VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCLAMPN OUTN ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDUMMYP OUTP VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* input tail, 7.5 x ITRIM
-XTAIL TAIL NTAIL TAILSW VSS sky130_fd_pr__nfet_01v8 W=36 L=0.3 nf=8 ad=5.87 as=6.53 pd=44.6 ps=49.6
-XTAILSW TAILSW ON VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.92 as=4.35 pd=30.2 ps=33.5
-* latch tail, 2.5 x ITRIM. Below 2 x the latch loses its hysteresis
-* at the high codes and the ring stops; above 3 x the trim range shrinks.
-XLATCHTAIL LATCH NTAIL LATCHSW VSS sky130_fd_pr__nfet_01v8 W=12 L=0.3 nf=4 ad=2.18 as=2.61 pd=15.5 ps=18.6
-XLATCHSW LATCHSW ON VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=2.18 as=2.61 pd=15.5 ps=18.6
+* One stage, OUT = IN AND ON. While ON is low the tails are off, the load switches are
+* open, OUTP is held at the CML low level and OUTN at VDD, so the frozen state draws no
+* stage current and starts the ring inside its operating range.
+.subckt ring_stage VDD VSS INP INN ONI ONB VBP NTAIL VLOW OUTP OUTN
+* input pair, LVT; wide for gm, which sets the frequency
+XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* latch pair, LVT; gm over node conductance at balance
+XLATP OUTP OUTN LATCH VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XLATN OUTN OUTP LATCH VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Tail switches sit above the tail devices. A tail device then stays inverted while ON is
+* low and its gate charge hardly changes at ON; with the switch below it, the ON edge
+* pulled NTAIL down by 0.2 V and the tails took 10 ns to recover.
+* input tail switch
+XTAILSW TAIL ONI TAILMID VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=8.9
+* input tail, 8 units of ITRIM / 4
+XTAIL TAILMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+* latch tail switch
+XLATCHSW LATCH ONI LATCHMID VSS sky130_fd_pr__nfet_01v8 W=10.5 L=0.15 nf=3 ad=2.03 as=2.03 pd=5.24 ps=5.24
+* latch tail, 7 units
+XLATCHTAIL LATCHMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=21 L=0.5 nf=7 ad=3.48 as=3.48 pd=5.9 ps=5.9
+* Loads: a wide triode PMOS on VBP, a fixed PMOS on VSS beside it, and one drain switch.
+* The switch sets most of the node capacitance, so it is as narrow as ss_cold at code 127
+* allows (VBP 0.3 V there); the VBP device behind it costs little. The fixed device keeps
+* the load linear at ff_hot, where the VBP device nears saturation and the latch ratio
+* fell to 1.0; it carries 60% of the load current at ff_hot code 0 at most.
+* load on VBP, LD is a shared diffusion without contact
+XLOADP LDP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=12 ad=3.78 as=6.09 pd=18.21 ps=11.22
+XLOADN LDN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=12 ad=3.78 as=6.09 pd=18.21 ps=11.22
+* fixed load
+XFIXP LDP VSS VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XFIXN LDN VSS VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* drain switch
+XSWITCHP OUTP ONB LDP VDD sky130_fd_pr__pfet_01v8 W=8.5 L=0.15 nf=2 ad=1.232 as=0.8925 pd=0.58 ps=4.46
+XSWITCHN OUTN ONB LDN VDD sky130_fd_pr__pfet_01v8 W=8.5 L=0.15 nf=2 ad=1.232 as=0.8925 pd=0.58 ps=4.46
+* Frozen-state clamps, minimum width. OUTP goes to the replica's drain (VDD - VSW)
+* rather than to VSS, which halves the time to the first edge; the clamp carries no
+* static current because the tails and load switches are open.
+XCLAMPP OUTP ONI VLOW VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLAMPN OUTN ONI VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wire loads, estimated
+CWIREP OUTP VSS 2f
+CWIREN OUTN VSS 2f
+CWIRETAIL TAIL VSS 1f
+CWIRELATCH LATCH VSS 1f
+.ends
+
+* CML tap buffer: a pair into scaled stage loads on VBP, at the ring's swing. Its tail
+* follows ON, so the outputs sit at VDD while ON is low.
+.subckt ring_tap VDD VSS INP INN ONI VBP NTAIL OUTP OUTN
+* pair, narrow to load the ring little
+XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* tail switch
+XTAILSW TAIL ONI TAILMID VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=3 ad=1.74 as=1.74 pd=4.74 ps=4.74
+* tail, 6 units
+XTAIL TAILMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.5 nf=6 ad=2.61 as=3.48 pd=1.74 ps=9.48
+* loads, 6/15 of a stage's, switches closed
+XLOADP LDP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=14.4 L=0.15 nf=4 ad=1.512 as=3.132 pd=7.41 ps=10.1
+XLOADN LDN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=14.4 L=0.15 nf=4 ad=1.512 as=3.132 pd=7.41 ps=10.1
+XFIXP LDP VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1.008 L=0.15 nf=1 ad=0.2923 as=0.2923 pd=2.596 ps=2.596
+XFIXN LDN VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1.008 L=0.15 nf=1 ad=0.2923 as=0.2923 pd=2.596 ps=2.596
+XSWITCHP OUTP VSS LDP VDD sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 nf=1 ad=0.986 as=0.357 pd=7.38 ps=1.91
+XSWITCHN OUTN VSS LDN VDD sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 nf=1 ad=0.986 as=0.357 pd=7.38 ps=1.91
 * wire loads, estimated
 CWIREP OUTP VSS 2f
 CWIREN OUTN VSS 2f
 .ends
 
-* inverter with its own sizes
-.subckt ring_inverter VDD VSS IN OUT wp=1 wn=0.5
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+* Clock buffer to the prescaler: a resistor-loaded pair that squares the tap's small
+* swing, because the SCL divider's clock pair miscounts on the ring's soft 0.26 V carrier.
+.subckt ring_clock_buffer VDD VSS INP INN ONI NTAIL OUTP OUTN
+XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* loads, about 3.3 kohm: 0.6 V of swing at 2 x ITRIM
+XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+* tail, 8 units
+XUNIT1 VSS NTAIL ONI TAIL converter_unit
+XUNIT2 VSS NTAIL ONI TAIL converter_unit
+XUNIT3 VSS NTAIL ONI TAIL converter_unit
+XUNIT4 VSS NTAIL ONI TAIL converter_unit
+XUNIT5 VSS NTAIL ONI TAIL converter_unit
+XUNIT6 VSS NTAIL ONI TAIL converter_unit
+XUNIT7 VSS NTAIL ONI TAIL converter_unit
+XUNIT8 VSS NTAIL ONI TAIL converter_unit
+* wire loads, estimated
+CWIREP OUTP VSS 2f
+CWIREN OUTN VSS 2f
 .ends
 
-.subckt ring VDD VSS ITRIM ON RP RN CP CN
-* reference diode; the trim DAC sinks ITRIM from it. Wide and short, so that ITRIM sits
-* well above the DAC's cascode headroom at ss_cold.
-XREF ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=7.83 as=8.7 pd=55.2 ps=61.3
-* copy at a quarter of ITRIM, to spend less of the pulse energy in the reference
-XREFOUT NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=19.2 ps=19.2
-* tail diode, with a series device matching the tail switch. 1.55 rather than 1.2
-* takes out the short reference mirror's gain of 1.3 at tt.
-XTAILREF NTAIL NTAIL TAILREFSW VSS sky130_fd_pr__nfet_01v8 W=1.55 L=0.3 nf=1 ad=0.45 as=0.45 pd=3.68 ps=3.68
-XTAILREFSW TAILREFSW VDD VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.15 nf=1 ad=0.305 as=0.305 pd=2.68 ps=2.68
+* Reference, tail bias and replica loop. VBP sets the loads so that a replica load carrying
+* 1/6 of a stage's current drops VSW (the architecture, Ring stage).
+.subckt ring_bias VDD VSS ITRIM NTAIL VBP VREP
+* reference diode; the trim DAC sinks ITRIM from it. L=0.25 copies within 0.95 to 1.07 over corners
+* and keeps ITRIM near 0.6 V at ss_cold; L=0.15 copies 1.4 to 2.3 times.
+XREF ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=32 ad=13.92 as=14.79 pd=9.28 ps=17.02
+* copy at ITRIM / 4 into the tail diode
+XNCOPY NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+* series device matching the tail switches
+XTAILREFSW NTAIL VDD TAILREFMID VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* tail diode, one unit
+XTAILREF TAILREFMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* About 0.45 pF on NTAIL, so that the charge the tails still move at ON shifts it by tens
+* of mV at most. 1.8 pF held the ring at its balanced point for 50 ns after PDB rose.
+XCNTAIL NTAIL VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+* VSW = 2/7 of VDD from equal poly units: a resistor ratio has no process
+* spread, and a swing smaller at ss_cold and larger at ff_hot narrows the fixed-code
+* spread and adds latch margin at ff_hot. The trimmed frequency follows 1/VDD.
+XRTOP1 VDD RTOP1 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRTOP2 RTOP1 VREF VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRBOT1 VREF RBOT1 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRBOT2 RBOT1 RBOT2 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRBOT3 RBOT2 RBOT3 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRBOT4 RBOT3 RBOT4 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XRBOT5 RBOT4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=40
+* Replica: one stage load at 1/6 of the width and current. 1/6 rather than 1/8 because the
+* fixed device at 1/8 would fall below the kit's minimum width.
+XREPLOAD REPD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=0.63 as=1.74 pd=3.21 ps=12.58
+XREPFIX REPD VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* replica switch, closed
+XREPSWITCH VREP VSS REPD VDD sky130_fd_pr__pfet_01v8 W=1.417 L=0.15 nf=1 ad=0.4109 as=0.1488 pd=3.414 ps=0.9185
+* replica sink, 2.5 units, with its series device
+XREPSINKSW VREP VDD REPSINKMID VSS sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
+XREPSINK REPSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.5 nf=2 ad=1.087 as=2.175 pd=0.58 ps=9.82
+* Followers shift both inputs down by one VGS, so that a PMOS pair can take them and
+* VBP can reach 0.3 V at ss_cold. Inputs near VDD - VSW would not allow it.
+XFOLREP VDD VREP FREP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFOLREF VDD VREF FREF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* follower sinks, half a unit each
+XFREPSINKSW FREP VDD FREPSINKMID VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XFREPSINK FREPSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFREFSINKSW FREF VDD FREFSINKMID VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XFREFSINK FREFSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* amplifier: PMOS pair on ITRIM / 8 into an NMOS mirror. VREP high raises VBP.
+XAMPTAIL ATAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=2.61 pd=1.16 ps=8.9
+XAMPREP AMPD FREP ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
+XAMPREF VBP FREF ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
+XMIRD AMPD AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIRO VBP AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources
+XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* wire loads, estimated
+CWIRENTAIL NTAIL VSS 10f
+CWIREVBP VBP VSS 10f
+CWIREVREP VREP VSS 5f
+.ends
 
-* ON buffering. ONI must lead ONB: the tails and the OUTN clamps act first, so that
-* the first stage pulls its OUTN down before the loads turn on. With the
+.subckt ring_oscillator VDD VSS ITRIM ON ONI NTAIL TAPP TAPN CP CN
+XBIAS VDD VSS ITRIM NTAIL VBP VREP ring_bias
+
+* ON buffering. ONI must lead ONB: the tails and the clamps act first, so that
+* the first stage pulls its OUTN down before the loads connect. With the
 * opposite order every node rises to VDD and the ring can settle in its balanced state.
 XONXP ONX ON VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XONXN ONX ON VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XONIP ONI ONX VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=1.31 as=1.74 pd=9.0 ps=12.0
-XONIN ONI ONX VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.65 as=0.87 pd=5.0 ps=6.6
-XONBP ONB ONI VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.87 as=1.16 pd=6.6 ps=8.8
-XONBN ONB ONI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.435 as=0.58 pd=3.9 ps=5.2
+* ONI drives every tail switch and clamp and leaves the block for the converter
+XONIP ONI ONX VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XONIN ONI ONX VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ONB drives the four load switches only
+XONBP ONB ONI VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XONBN ONB ONI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the loop; the crossed return to stage A is the inversion
-XSTAGEA VDD VSS BN BP ONI ONB NTAIL AP AN ring_stage
-XSTAGEB VDD VSS AP AN ONI ONB NTAIL BP BN ring_stage
-
-* Output chains, about x2 a stage. The ring nodes rise slowly and fall fast, so
-* a plain chain narrows the high phase; the middle inverter's weak NMOS restores
-* the duty cycle near 50% at tt. Only the first inverter loads the loop, and the
-* stage A chains carry the same load for symmetry.
-XBUFAP VDD VSS AP APB ring_inverter wp=1.2 wn=0.6
-XBUFAN VDD VSS AN ANB ring_inverter wp=1.2 wn=0.6
-XBUFBP VDD VSS BP BPB ring_inverter wp=1.2 wn=0.6
-XBUFBN VDD VSS BN BNB ring_inverter wp=1.2 wn=0.6
-XMIDAP VDD VSS APB APM ring_inverter wp=3 wn=0.75
-XMIDAN VDD VSS ANB ANM ring_inverter wp=3 wn=0.75
-XMIDBP VDD VSS BPB BPM ring_inverter wp=3 wn=0.75
-XMIDBN VDD VSS BNB BNM ring_inverter wp=3 wn=0.75
-* taps, RP/RN to the swap and CP/CN to the prescaler
-XTAPRP VDD VSS BPM RP ring_inverter wp=6 wn=3
-XTAPRN VDD VSS BNM RN ring_inverter wp=6 wn=3
-XTAPCP VDD VSS BPM CP ring_inverter wp=1.8 wn=0.9
-XTAPCN VDD VSS BNM CN ring_inverter wp=1.8 wn=0.9
+XSTAGEA VDD VSS BN BP ONI ONB VBP NTAIL VREP AP AN ring_stage
+XSTAGEB VDD VSS AP AN ONI ONB VBP NTAIL VREP BP BN ring_stage
+* one tap per stage, so both stages carry the same load
+XTAPA VDD VSS AP AN ONI VBP NTAIL CLOCKP CLOCKN ring_tap
+XCLOCK VDD VSS CLOCKP CLOCKN ONI NTAIL CP CN ring_clock_buffer
+XTAPB VDD VSS BP BN ONI VBP NTAIL TAPP TAPN ring_tap
 
 * wire loads, estimated
-CWIRENTAIL NTAIL VSS 10f
-CWIREONB ONB VSS 8f
+CWIRENTAIL NTAIL VSS 20f
+CWIREVBP VBP VSS 20f
+CWIREONB ONB VSS 5f
 CWIREONI ONI VSS 8f
+CWIREVREP VREP VSS 10f
+.ends
+
+.subckt ring VDD VSS ITRIM ON RP RN CP CN
+XOSCILLATOR VDD VSS ITRIM ON ONI NTAIL TAPP TAPN CP CN ring_oscillator
+XCONVERTER VDD VSS TAPP TAPN ONI NTAIL RP RN converter
+* wire loads, estimated
+CWIRETAPP TAPP VSS 4f
+CWIRETAPN TAPN VSS 4f
 .ends

@@ -20,18 +20,19 @@ carries it.
      - A full-swing starved stage cannot make 55.6 ps at ss_cold, so the ring
        misses 4492.8 MHz there.
      - serious
-     - Current-mode stages with an LVT pair, a latch on its own tail and PMOS
-       triode loads, gated by a parallel clamp and tail switches. The ring still
-       reaches only 2.9 GHz at ss_cold and code 127 (5.4 GHz needed); see the
-       failure note on the ring's frequency. *Open.*
+     - Current-mode stages with an LVT pair, an LVT latch on its own tail and
+       replica-held PMOS loads, gated by tail switches and a clamp. The ring
+       reaches 5.1 GHz at ss_cold and code 127 (5.4 GHz goal); see the
+       failure note on the ring's soft swing. *Open.*
      - ``make ring`` (ring bench, codes 0, 64 and 127 at three corners);
        the pulse bench at ss_cold.
    * - DR2
      - A 7-bit code cannot cover a device-limited corner spread at a fine LSB.
      - serious
-     - Frequency was to follow the tail current. The kept ring's frequency is
-       device-limited: fixed-code spread 1.87 (1.37 allowed), 7% of frequency
-       over the code range at tt. *Open.*
+     - The replica loop holds the swing, so the frequency follows ITRIM. The
+       fixed-code spread is 1.05 to 1.22 with ON held high, but a 3 ns pulse
+       runs 210 to 340 MHz slower, which puts the pulsed code for 4492.8 MHz
+       beyond 119 at ff_hot. *Open.*
      - ``make ring``; the README's ring table.
    * - DR3
      - The bias cannot recharge the DAC's gates within the 20 ns PDB lead.
@@ -90,6 +91,70 @@ carries it.
      - moderate
      - Not built: the trim logic comes with the model. *Open.*
      - logic bench and reset test (pending).
+   * - DR11
+     - A ring with fixed loads does not follow its trim current.
+     - serious
+     - Replica loop on the loads' gate (VSW = 2/7 of VDD from poly units),
+       drain switches, tails and loop from ITRIM. Frequency rises with the
+       code at every corner; the nodes swing 0.13 to 0.26 V, well below VSW.
+       *Open* for 5.4 GHz at ss_cold.
+     - ``make ring`` at three corners; the replica loop's phase margin is not
+       built (row replica_stability pending).
+   * - DR12
+     - Inverters at a small-swing carrier drop cycles.
+     - serious
+     - A CML tap per stage; a converter of two resistor-loaded pairs, each
+       output AC-coupled into an inverter biased from an inverter replica, off
+       with both outputs low while ON is low. At tt the keyed pulses carry the
+       carrier to the antenna; at ss 1.62 V 0 C no carrier passes. *Open.*
+     - macro bench (function_typical); converter and driver benches;
+       function_corners.
+   * - DR13
+     - The DAC's matched gates made the bias the largest energy term.
+     - serious
+     - Not changed yet. *Open.*
+     - energy bench; bias bench (pending).
+   * - DR14
+     - The ON edge kicks the loads' gate bias.
+     - serious
+     - Drain switches between the loads and the ring nodes, the same closed
+       switch in the replica. Pulsed and continuous frequencies still differ
+       by 210 to 340 MHz, because the ON edge moves NTAIL and the replica's
+       drain. *Open.*
+     - ring bench (``freq_mhz`` against ``freq_pulsed_mhz``).
+   * - DR15
+     - The hysteresis condition ignored the loads' curve and the drains.
+     - serious
+     - A fixed-gate PMOS beside each load keeps the load linear at ff_hot.
+       Latch ratio 1.33 at ff_hot and code 0, 1.19 at ss_cold and code 127
+       (1.3 needed), from an AC current injection at balance; the DC
+       hysteresis sweep is not built. *Open.*
+     - ring bench at three corners; DC sweep pending.
+   * - DR16
+     - Holding NBIAS does not help the first PDB rise.
+     - serious
+     - Not changed yet. *Open.*
+     - bias bench from NBIAS at 0 V (pending).
+   * - DR17
+     - A full-size replica burns through the whole PDB window.
+     - moderate
+     - Replica at 1/6 of the width and current (1/8 would put the fixed-gate
+       device below minimum width).
+     - energy bench.
+   * - DR18
+     - The suggested converters miss a 50% duty cycle at ss_cold.
+     - moderate
+     - The converter biases its first inverters from an inverter replica
+       through AC coupling. RP's duty is 48% at tt and 49% at ff_hot on the
+       ring-and-converter bench, and there is no carrier at ss 1.62 V 0 C;
+       see the failure note on the converter. *Open.*
+     - converter bench at three corners; function_corners.
+   * - DR19
+     - Clamped nodes carry the loads' leakage at ff_hot.
+     - moderate
+     - None needed: the PDB-gated headers (DR8a) open the core's and the
+       driver's branches.
+     - standby bench, row standby_power.
    * - R1
      - The frozen ring draws static current through the load on the clamped
        side, or loses its defined start.

@@ -137,7 +137,8 @@ def macro_figures(argv):
 
     _, vectors = read_raw(path)
     time = find_vector(vectors, "time", path)
-    clock = find_vector(vectors, "v(xdut.cp)", path)
+    # the SCL divider switches at the crossing of CP and CN, whose common mode drifts as the bias settles
+    clock = find_vector(vectors, "v(xdut.cp)", path) - find_vector(vectors, "v(xdut.cn)", path)
     divided = find_vector(vectors, "v(div)", path)
     on = find_vector(vectors, "v(on)", path)
     diff = find_vector(vectors, "v(outp)", path) - find_vector(vectors, "v(outn)", path)

@@ -13,11 +13,13 @@ SLOT_START = 50e-9
 SLOT_SPACING = 10e-9
 
 
-def record(path, ratio=64, pattern="+-+0", flip=None, skip=None, extra=None, early=False, flat=None):
+def record(path, ratio=64, pattern="+-+0", flip=None, skip=None, extra=None, early=False, flat=None, drift=0.0):
     """Clock and divided clock, then one slot per symbol; flip, skip and extra plant faults."""
     time = uneven_time(SLOT_START + SLOT_SPACING * len(pattern), seed=3)
-    clock = VDD * (np.sin(2 * np.pi * CLOCK_HZ * time) > 0)
-    cycles = np.floor(time * CLOCK_HZ)
+    swing = 0.2 * np.sin(2 * np.pi * CLOCK_HZ * time)
+    common = 1.5 - drift * time / time[-1]
+    # divided edges half a clock period away from the rising crossings, so no count is ambiguous
+    cycles = np.floor(time * CLOCK_HZ - 0.5)
     divided = VDD * ((cycles // (ratio // 2)) % 2 == 1)
     diff = np.zeros_like(time)
     on = np.zeros_like(time)
@@ -36,7 +38,7 @@ def record(path, ratio=64, pattern="+-+0", flip=None, skip=None, extra=None, ear
         on += VDD * inside
     if early:
         diff += np.where((time > 20e-9) & (time < 21e-9), 0.2 * np.sin(2 * np.pi * CHANNEL_HZ * time), 0.0)
-    vectors = {"v(xdut.cp)": clock, "v(div)": divided, "v(on)": on,
+    vectors = {"v(xdut.cp)": common + swing, "v(xdut.cn)": common - swing, "v(div)": divided, "v(on)": on,
                "v(outp)": 0.9 + diff / 2, "v(outn)": 0.9 - diff / 2}
     return str(write_raw(path / "macro.raw", time, vectors))
 
@@ -51,6 +53,12 @@ def test_clean_record_has_no_error(tmp_path):
     count, figures = errors(record(tmp_path))
     assert count == 0
     assert figures["ring_periods_window0"] == "64"
+
+
+def test_drifting_clock_common_mode_counts_true(tmp_path):
+    # CP alone leaves its own mid-level here and reads 2 errors
+    count, figures = errors(record(tmp_path, drift=2.0))
+    assert count == 0 and figures["ring_periods_window0"] == "64"
 
 
 def test_divide_by_62_is_caught(tmp_path):

@@ -1,46 +1,108 @@
-* ring frequency, frozen-state current and first edge against ITRIM
+* ring oscillator: frequency with ON held high and in a 3 ns window, frozen current, first edge, swing, tap levels
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/ring.spice
 .param vdd=1.8 itrim=91u
 .temp 27
 
-VDD VDD 0 {vdd}
-* ON from an inverter with real edges
-VONIN ONIN 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
-XONP ON ONIN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XONN ON ONIN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two copies of the block: XRINGC runs from 0.5 ns (ON held high), XRINGP sees one
+* 3 ns window from 5 ns. Each has its own supply so that its current can be read.
+VDDC VDDC 0 {vdd}
+VDDP VDDP 0 {vdd}
+VDRV VDRV 0 {vdd}
 * trim current, sunk as the DAC does
-ITRIM ITRIM 0 {itrim}
-XRING VDD 0 ITRIM ON RP RN CP CN ring
-* next-stage loads: swap, driver taper and wires; prescaler input and wires
-CRP RP 0 20f
-CRN RN 0 20f
-CCP CP 0 15f
-CCN CN 0 15f
+ITRIMC ITRIMC 0 {itrim}
+ITRIMP ITRIMP 0 {itrim}
+
+* ON pins from inverters with real edges
+VONCIN ONCIN 0 PWL(0 {vdd} 0.4n {vdd} 0.5n 0)
+VONPIN ONPIN 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 8n 0 8.1n {vdd})
+XONCP ONC ONCIN VDRV VDRV sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XONCN ONC ONCIN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONPP ONP ONPIN VDRV VDRV sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XONPN ONP ONPIN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XRINGC VDDC 0 ITRIMC ONC ONIC NTAILC TAPPC TAPNC CPC CNC ring_oscillator
+XRINGP VDDP 0 ITRIMP ONP ONIP NTAILP TAPPP TAPNP CPP CNP ring_oscillator
+
+* converter input and wire on TAPP/TAPN; prescaler clock pair on CP/CN
+CTAPPC TAPPC 0 9f
+CTAPNC TAPNC 0 9f
+CCPC CPC 0 15f
+CCNC CNC 0 15f
+CTAPPP TAPPP 0 9f
+CTAPNP TAPNP 0 9f
+CCPP CPP 0 15f
+CCNP CNP 0 15f
+* converter's ON input
+CONIC ONIC 0 5f
+CONIP ONIP 0 5f
+
+.save v(onp) v(tappc) v(tappp) v(itrimc) i(vddc) i(vddp)
+.save v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.ntail)
+.save v(xringp.ap) v(xringp.an) v(xringp.bp) v(xringp.bn) v(xringp.vbp)
 
 .control
 set num_threads=1
-tran 1p 10n
-meas tran frozen_ua avg i(VDD) from=1.5n to=1.9n
-let frozen = -frozen_ua*1e6
-meas tran ton when v(on)=0.9 rise=1
-meas tran tfirst when v(xring.ap)=v(xring.an) cross=1
-let first_edge_ps = (tfirst-ton)*1e12
-meas tran t1 when v(xring.bp)=v(xring.bn) cross=11
-meas tran t2 when v(xring.bp)=v(xring.bn) cross=31
-let freq_mhz = 10/(t2-t1)/1e6
-meas tran swing pp v(xring.bp) from=5n to=10n
-meas tran running_ma avg i(VDD) from=5n to=10n
-let running = -running_ma*1e3
-meas tran rp_pp pp v(rp) from=5n to=10n
-meas tran cp_pp pp v(cp) from=5n to=10n
-meas tran itrim_v avg v(itrim) from=5n to=10n
-echo "frozen_supply_ua = $&frozen"
-echo "first_edge_ps = $&first_edge_ps"
+tran 5p 10n 0 10p
+
+* continuous: mean frequency over the crossings from 3 ns on
+meas tran tc1 when v(xringc.bp)=v(xringc.bn) td=3n cross=1
+meas tran tc3 when v(xringc.bp)=v(xringc.bn) td=3n cross=3
+let nc = floor(2*(9.8n - tc1)/(tc3 - tc1)*0.9) + 1
+meas tran tcn when v(xringc.bp)=v(xringc.bn) td=3n cross=$&nc
+let freq_mhz = (nc - 1)/2/(tcn - tc1)/1e6
+
+* pulsed: crossings inside the window from 0.3 ns after ON to ON falling. The count
+* assumes the pulsed ring within 12% of the continuous one, since it runs 5 to 9% slower.
+meas tran ton when v(onp)=0.9 rise=1
+meas tran toff when v(onp)=0.9 fall=1
+let tstart = ton + 0.3n
+meas tran tp1 when v(xringp.bp)=v(xringp.bn) td=$&tstart cross=1
+let np = floor(2*(toff - tp1)*freq_mhz*1e6*0.88) + 1
+meas tran tpn when v(xringp.bp)=v(xringp.bn) td=$&tstart cross=$&np
+let freq_pulsed_mhz = (np - 1)/2/(tpn - tp1)/1e6
+* a failed meas keeps its old value; a last crossing beyond the window is one
+if tpn > toff
+  let freq_pulsed_mhz = 0
+end
+
+* frozen: the pulsed copy before its window, whole block
+meas tran frozen_a avg i(vddp) from=3n to=4.9n
+let frozen_supply_ua = -frozen_a*1e6
+meas tran running_a avg i(vddc) from=3n to=10n
+let running_supply_ua = -running_a*1e6
+
+* first edge: ON at the pin to stage A's first crossing
+meas tran tfirst when v(xringp.ap)=v(xringp.an) td=$&ton cross=1
+let first_edge_ps = (tfirst - ton)*1e12
+
+meas tran swing_v pp v(xringc.bp) from=3n to=10n
+* the swing early and late in the continuous run, and at the end of the window
+meas tran swing_early_v pp v(xringc.bp) from=3n to=4n
+meas tran swing_late_v pp v(xringc.bp) from=9n to=10n
+meas tran swing_pulsed_v pp v(xringp.bp) from=7n to=8n
+meas tran tap_high_v max v(tappc) from=3n to=10n
+meas tran tap_low_v min v(tappc) from=3n to=10n
+meas tran tap_frozen_v min v(tappp) from=3n to=4.9n
+meas tran vbp_v avg v(xringc.vbp) from=3n to=10n
+meas tran vbp_step_mv pp v(xringp.vbp) from=4.9n to=6n
+let vbp_step_mv = vbp_step_mv*1e3
+meas tran itrim_v avg v(itrimc) from=3n to=10n
+
 echo "freq_mhz = $&freq_mhz"
-echo "swing_v = $&swing"
-echo "running_ma = $&running"
-echo "rp_swing_v = $&rp_pp"
-echo "cp_swing_v = $&cp_pp"
+echo "freq_pulsed_mhz = $&freq_pulsed_mhz"
+echo "frozen_supply_ua = $&frozen_supply_ua"
+echo "running_supply_ua = $&running_supply_ua"
+echo "first_edge_ps = $&first_edge_ps"
+echo "swing_v = $&swing_v"
+echo "swing_early_v = $&swing_early_v"
+echo "swing_late_v = $&swing_late_v"
+echo "swing_pulsed_v = $&swing_pulsed_v"
+echo "tap_high_v = $&tap_high_v"
+echo "tap_low_v = $&tap_low_v"
+echo "tap_frozen_v = $&tap_frozen_v"
+echo "vbp_v = $&vbp_v"
+echo "vbp_step_mv = $&vbp_step_mv"
+echo "itrim_v = $&itrim_v"
 .endc
 .end

@@ -43,10 +43,11 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 |---|---|---|
 | bias | `bias.spice` | cascoded NMOS mirror from IREF; NBIAS and NCAS for the DAC, NSCL for the prescaler; PDB low opens every branch |
 | trimdac | `trimdac.spice` | ITRIM = base + code x LSB (0.25 uA); 127 repeated unit sources grouped 1 to 64 with a shared cascode and steering per bit |
-| ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS triode loads), the frozen-state clamps, and CMOS output chains to RP/RN and CP/CN |
+| ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS loads behind drain switches, their gate set by a replica loop so that the swing does not follow ITRIM), the frozen-state clamps, one CML tap per stage, a clock buffer to CP/CN and the converter to RP/RN |
+| converter | `converter.spice` | two resistor-loaded pairs, each output AC-coupled into an inverter chain biased from an inverter replica; off, with RP = RN = 0, while ON is low |
 | swap | `swap.spice` | crossed transmission gates for BPSK; INV is latched while ON is high |
 | core | `core.spice` | ring and swap, the block to be drawn |
-| driver | `driver.spice` | tapered push-pull into 100 ohm; DRV low holds both outputs low while the taper still switches |
+| driver | `driver.spice` | six-stage taper per side into an NMOS follower and NMOS pull-down per output, 100 ohm; DRV low holds both outputs low while the taper still switches |
 | prescaler | `prescaler.spice` | SCL divide-by-2, SCL-to-CMOS converter, five TSPC divide-by-2 stages; PEN low clamps every node |
 | headers | `headers.spice` | PDB-gated PMOS switches (L=0.18) on the core's and the driver's supply branches, so their leakage stays out of the standby power |
 
@@ -54,30 +55,27 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 
 All figures below come from transistor-level schematics with junction areas and estimated wire loads; no block is drawn yet, so nothing here is from an extracted layout, and the model is not built. Each figure names the run that made it.
 
-The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp`, an ideal ITRIM sink, 20 fF on RP/RN and 15 fF on CP/CN), schematic:
+The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp`, an ideal ITRIM sink at the currents of codes 0, 64 and 127, converter and prescaler inputs as capacitors, the kit's nominal resistors and capacitors), schematic. Each cell gives the frequency with ON held high, then the mean frequency inside a 3 ns ON window:
 
-| Corner | Code 0 | Code 64 | Code 127 |
+| Corner | Code 0 (75 uA) | Code 64 (91 uA) | Code 127 (107 uA) |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 4776 MHz | 4570 MHz | 4451 MHz |
-| ss, 1.62 V, 0 C | 3105 MHz | 2948 MHz | 2865 MHz |
-| ff, 1.98 V, 85 C | 5586 MHz | 5523 MHz | 5478 MHz |
+| tt, 1.8 V, 27 C | 4252 / 3739 MHz | 4815 / 4383 MHz | 5283 / 4888 MHz |
+| ss, 1.62 V, 0 C | 4250 / 3842 MHz | 4710 / 4352 MHz | 5165 / 4868 MHz |
+| ff, 1.98 V, 85 C | 3617 / 3209 MHz | 4500 MHz / no value | 5102 / 4592 MHz |
 
-The frequency falls as the code rises, the fixed-code spread at code 64 is 1.87, and the 5.4 GHz goal at ss_cold and code 127 is missed by 2.5 GHz. The failure note on the ring's frequency gives the analysis.
+The frequency rises with the code at every corner, and the fixed-code spread with ON held high is 1.18 at code 0, 1.07 at code 64 and 1.04 at code 127. The 5.4 GHz goal at ss_cold and code 127 is missed (5165 MHz). A 3 ns window runs 300 to 510 MHz slower than ON held high, and at ff_hot and code 64 the window's crossings did not give a frequency, so the pulsed code for 4492.8 MHz at ff_hot is not shown to lie below 119. The nodes swing 0.19 to 0.30 V, well below the replica's VSW; the failure note on the ring's soft swing gives the analysis.
 
-The whole macro, schematic, from the CI sign-off run (`signoff run signoff/diegate.toml`, 2026-12-22):
+The whole macro on transistors at tt, schematic (`signoff sim signoff/diegate.toml macro --corner tt`, 2026-12-23):
 
-| Figure | Value | Bench |
-|---|---|---|
-| ring periods per DIV period, codes 0 and 127 | 64 and 64 at tt and ff_hot; DIV stops at ss_cold | macro |
-| keyed pulses that carry 8 or more carrier cycles | 0 of 6 at tt and ff_hot | macro |
-| trim search, nominal tt | code 30, 4480.9 MHz in trim mode | pulse |
-| energy per pulse, tt | 103.9 pJ (limit 100) | energy |
-| standby power, tt / ss_cold / ff_hot | 0.010 / 0.006 / 0.63 uW (limit 5) | standby |
-| bias settling to 0.2%, tt, code 0 | 12.7 ns (code 127 does not settle) | bias |
+| Figure | Value |
+|---|---|
+| ring periods per DIV period, code 0 and code 127 | 64 and 64 (counted from 78 ns after trim mode starts) |
+| keyed pulses, BPSK 1 0 1 1 and OOK 1 0 1 | all six present, each with 8 to 8.5 carrier cycles at the antenna, polarities right, no pulse in the empty slot |
+| ON at the pin to the first antenna half-cycle above 50 mV | 0.98 ns |
+| differential peak | 431 mV |
+| idle antenna in trim mode | 66 mV peak to peak |
 
-The ring runs in the macro and the trim search finds 4492.8 MHz at tt in trim mode, but the carrier does not reach the antenna: the driver passes the frozen state as a DC step and the output chain drops most carrier cycles (the failure note on the output chain). The pulse rows therefore have no valid figure, and `function_typical` is not met. Only `standby_power` of the specification's rows is met.
-
-`signoff/pending` lists every row that is not met, with its best figure and the reason.
+So `function_typical` is met on the schematic at tt. The carrier does not reach the antenna at ss_cold (the failure note on the converter), the trimmed pulse misses its centre because a 3 ns pulse runs slower than the trim-mode ring, and the bias, energy and start-up rows are not closed; `signoff/pending` lists every row that is not met, with its best figure and the reason. The CI sign-off run's figures for every bench are in `build/signoff/diegate/report.json` after `make signoff`.
 
 ## Tools
 

@@ -18,6 +18,6 @@ Each interface after the ring is a CMOS inverter whose threshold must sit at the
 
 The result swings from no carrier to a usable one over a few hundred millivolts of offset, so no inverter sizing is robust over corners and mismatch.
 
-## Next
+## Fix
 
-Each stage after the ring needs its threshold set by the signal rather than by sizing: AC coupling into inverters biased at their own threshold (with the bias switched off while ON is low, so the frozen state draws no current), or a differential amplifier chain that keeps the carrier's crossing points. The taps must also hold RP = RN while ON is low, so the driver does not pass the frozen state as a DC step.
+The ring now drives one CML tap per stage, and a converter turns stage B's tap into CMOS: two resistor-loaded pairs, then per side an AC-coupled inverter chain whose input rests at an inverter replica's threshold. While ON is low the converter draws no current and holds RP = RN = 0, so the antenna sees no step from the frozen state. At tt the macro's keyed pulses now carry the carrier to the antenna (macro bench, schematic). The converter still passes no carrier at ss 1.62 V 0 C; see the notes on the converter and on the driver taper.

@@ -19,8 +19,8 @@ The latch must win against the loads at the balanced point, or two stages have t
 
 ## Where it stands
 
-The kept ring's frequencies are in the README's ring table (`make ring`, schematic). The DR1 gate (5.4 GHz at ss_cold, code 127) is missed by 2.5 GHz, the fixed-code spread is 1.87 against 1.37, and the code range spans 7% of frequency at tt against the 42% of current. 4492.8 MHz lies inside the code range only at tt. Every corner row that needs the trim stays pending.
+The kept ring ran 4776, 4570 and 4451 MHz at codes 0, 64 and 127 at tt, 3105 to 2865 MHz at ss_cold and 5586 to 5478 MHz at ff_hot (`make ring`, schematic). The DR1 gate (5.4 GHz at ss_cold, code 127) is missed by 2.5 GHz, the fixed-code spread is 1.87 against 1.37, and the code range spans 7% of frequency at tt against the 42% of current. 4492.8 MHz lies inside the code range only at tt. Every corner row that needs the trim stays pending.
 
 ## Next
 
-A swing that is held constant by a replica loop (PMOS loads whose gate a feedback amplifier sets so that a replica stage carries the tail current at a fixed swing) restores delay = C x swing / I. It needs the latch's hysteresis to survive at that swing, a stability and start-up proof for the loop, and its settling inside the 20 ns PDB lead. The trim search's rule must follow the sign of the frequency's slope; the pulse bench keeps a bit while the ring is still at or above 4492.8 MHz, because the kept ring slows as the code rises.
+The replica-held ring that followed is described in the note on the ring's soft swing: its frequency now follows ITRIM, and the search keeps a bit while the ring is at or below 4492.8 MHz, the trim logic's rule.
