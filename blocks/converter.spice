@@ -1,4 +1,4 @@
-* diegate converter: CML carrier to complementary CMOS, switching at the inputs' crossing
+* diegate converter: the ring's CML carrier to complementary CMOS for the swap
 
 * Tail unit, a copy of the ring's tail unit (ITRIM / 4). The switch sits above the
 * source device, as in the ring, so the ON edge hardly moves the shared NTAIL.

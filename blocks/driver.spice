@@ -12,7 +12,7 @@ XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf={nfn} ad={0.29*wn/nfn
 .subckt driver_output VDD VSS UP DOWN ENABLEB OUT
 * enable, static while the carrier runs, so only its area grows
 XENABLE PULLUP ENABLEB VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=7.83 as=7.83 pd=56.6 ps=56.6
-* follower and pull-down, sized for 300 mV differential at ss_cold
+* follower and pull-down: about 360 mV differential at ss_cold and 430 mV at tt
 XUP PULLUP UP OUT VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=5.08 as=5.08 pd=36.5 ps=36.5
 XDOWN OUT DOWN VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=4.35 as=4.35 pd=31.5 ps=31.5
 * Hold, OUT low while disabled. Wide, because in trim mode the switching gates

@@ -75,7 +75,20 @@ The whole macro on transistors at tt, schematic (`signoff sim signoff/diegate.to
 | differential peak | 431 mV |
 | idle antenna in trim mode | 66 mV peak to peak |
 
-So `function_typical` is met on the schematic at tt. The carrier does not reach the antenna at ss_cold (the failure note on the converter), the trimmed pulse misses its centre because a 3 ns pulse runs slower than the trim-mode ring, and the bias, energy and start-up rows are not closed; `signoff/pending` lists every row that is not met, with its best figure and the reason. The CI sign-off run's figures for every bench are in `build/signoff/diegate/report.json` after `make signoff`.
+The CI sign-off run (`.ci/run` on a clean clone, 2026-12-23, schematic) gives:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| function errors | 0 | 8 | 14 | macro |
+| trim search, nominal | code 90, 4361.8 MHz | code 127, 3232.9 MHz | code 0, 7000.8 MHz | pulse |
+| differential peak | 435 mV | 0 mV | 508 mV | pulse |
+| envelope rise90 | 1.50 ns | 1.33 ns | 1.46 ns | pulse |
+| first sidelobe | -11.8 dBc | -3.2 dBc | -10.6 dBc | pulse |
+| standby power | 0.023 uW | 0.022 uW | 0.67 uW | standby |
+| bias settling, code 0 | 91 ns | 157 ns | no ring cycles | bias |
+| energy per pulse | 142.4 pJ | | | energy |
+
+So `function_typical` and `standby_power` are met on the schematic, and both planted faults are caught. The carrier does not reach the antenna at ss_cold (the failure note on the converter), the trimmed pulse misses its centre (its spectral peak reads 1939 MHz at tt, and the bias settles 91 ns after PDB rises against the pulse's 20 ns lead), and the energy and start-up rows are not closed; `signoff/pending` lists every row that is not met, with its best figure and the reason.
 
 ## Tools
 
