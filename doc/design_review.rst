@@ -43,8 +43,9 @@ carries it.
    * - DR4
      - The centre-error budget left out terms.
      - serious
-     - Budget rebuilt with an LSB of 15 MHz. The kept ring's LSB at tt is about
-       2 MHz, but the code range covers 4492.8 MHz only at tt. *Open.*
+     - Budget rebuilt with an LSB of 15 MHz. The replica-held ring's LSB is
+       about 8 MHz at tt with ON held high (``make ring``), but a 3 ns pulse
+       runs 300 to 510 MHz below the trim-mode frequency. *Open.*
      - pulse bench, row centre_after_trim, with mismatch.
    * - DR5
      - Trimming in continuous mode trims a different circuit from the pulse.
@@ -57,8 +58,9 @@ carries it.
    * - DR6
      - The driver's switching energy was a fifth of what its size needs.
      - serious
-     - Output stage sized for the peak at tt (32/16 um); the energy bench
-       measures the whole macro from two pulse rates.
+     - NMOS follower (28 um) and pull-down (24 um) per output behind a
+       six-stage taper; the peak is 435 mV at tt against the 300 mV target at
+       ss_cold, and the macro reads 142.4 pJ (CI run). *Open.*
      - energy bench, row energy_per_pulse; row differential_peak.
    * - DR7
      - A plain Hilbert envelope reads artefacts at the gate edges.
@@ -168,11 +170,10 @@ carries it.
      - A 5.4 GHz target at code 127 leaves fast dies untrimmable, since the
        code range spans at most 1.42 in current.
      - serious
-     - The arithmetic holds for a ring whose frequency follows its current.
-       The kept ring misses both the target and the premise, so neither
-       target is adopted yet; the next ring sets its code-127 target at the
-       slowest corner near 4.6 GHz and shows 5.4 GHz as a capability with the
-       tail current forced higher. *Open.*
+     - The arithmetic holds for a ring whose frequency follows its current,
+       which the replica-held ring now does (fixed-code spread 1.04 to 1.18
+       with ON held high). No code-127 target other than the plan's 5.4 GHz
+       is adopted yet, and that one is missed at ss_cold (5165 MHz). *Open.*
      - ``make ring``; the pulse bench at every corner.
    * - R3
      - IREF has no stated tolerance, and the trim range has almost none to
