@@ -1,16 +1,26 @@
 # diegate: user commands
 
 CORNER ?= tt
-TEMP ?= 27
 CODE ?=
 PYTHON ?= python3
 BUILD := build
+CONFIG := signoff/diegate.toml
 
-# the corner's supply unless VDD is given
+# each process corner runs at its sign-off corner's supply, temperature and passives
+# unless VDD or TEMP is given
+SIGNOFF_CORNER_tt := tt
+SIGNOFF_CORNER_ss := ss_cold
+SIGNOFF_CORNER_ff := ff_hot
 VDD_tt := 1.8
 VDD_ss := 1.62
 VDD_ff := 1.98
+TEMP_tt := 27
+TEMP_ss := 0
+TEMP_ff := 85
 VDD ?= $(VDD_$(CORNER))
+TEMP ?= $(TEMP_$(CORNER))
+SIM = signoff sim $(CONFIG) $(1) --corner $(SIGNOFF_CORNER_$(CORNER)) --samples 0 \
+	--at temp=$(TEMP) --at vdd=$(VDD)
 
 PULSE_DIR := $(BUILD)/pulse
 DEPS := $(BUILD)/.deps
@@ -24,9 +34,9 @@ $(DEPS): requirements.txt
 # One 3 ns pulse per DATA value (1 then 0). Without CODE the deck runs the trim
 # search on transistors first.
 pulse: $(DEPS)
-	$(PYTHON) scripts/run_deck.py benches/pulse.sp $(PULSE_DIR) --process $(CORNER) --temp $(TEMP) --vdd $(VDD) \
-		$(if $(CODE),--set "set fixed=$(CODE)")
-	@echo "record: $(PULSE_DIR)/pulse.raw"
+	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "make pulse: CORNER is tt, ss or ff" >&2; exit 1; }
+	$(call SIM,pulse) $(if $(CODE),--at fixed=$(CODE)) --out $(PULSE_DIR)
+	@echo "record: $(PULSE_DIR)/..."
 
 spectrum: $(DEPS)
 	$(PYTHON) -m measure.spectrum $(PULSE_DIR)/pulse.raw --data 1,0

@@ -2,6 +2,9 @@
 .include ../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 mode=0 d0=0 d1=0 d2=0 d3=0 d4=0 d5=0 d6=0
+* a code of 0 to 127 skips the search (make pulse CODE=N)
+.param fixed=-1
+.csparam fixed_code={fixed}
 
 * supplies through 0.5 ohm each
 VSUPPLY SUPPLY 0 {vdd}
@@ -11,7 +14,10 @@ RVSS VSS 0 0.5
 * the microcontroller's logic supply, apart from the macro's
 VLOGIC LOGIC 0 {vdd}
 
-* Trim mode (mode 0): PDB and PEN high, ON high from 1 ns, DRV low.
+* Trim mode (mode 0): PDB, PEN and IREF on from the start, ON high from 1 ns, DRV low.
+* The trim logic holds PDB high for microseconds and waits 1.6 us after every code
+* change, so each trial starts from the bias's operating point rather than from a cold
+* PDB edge.
 * Pulse mode (mode 1): PDB high 20 ns before each ON pulse and low 2 ns after it,
 * ON and DRV high for 3 ns at 21 ns (DATA 1) and 51 ns (DATA 0).
 VPDBIN PDBIN 0 PWL(0 {vdd*(1-mode)} 1n {vdd*(1-mode)} 1.1n {vdd} 26n {vdd} 26.1n {vdd*(1-mode)}
@@ -58,13 +64,14 @@ COUTN OUTN 0 100f
 CDIV DIV 0 5f
 
 * The search reads the ring at CP/CN over 20 periods (40 on the last step, as the
-* doubled window). A bit is kept while the ring is at or below 4492.8 MHz, the trim
+* doubled window), from 1 ns after ON. A bit is kept while the ring is at or below 4492.8 MHz, the trim
 * logic's rule of a count at most TARGET. A ring that does not run reads 0.
 .control
 set num_threads=1
-* A code of 0 to 127 here skips the search (make pulse CODE=N). The search's state
-* lives in shell variables, because each transient starts a new plot of vectors.
-set fixed = -1
+* The search's state lives in shell variables, because each transient starts a new
+* plot of vectors.
+let fixed = fixed_code
+set fixed = "$&fixed"
 set code = 0
 set weight = 64
 set chosen = 0
@@ -104,20 +111,22 @@ while $step < 9
   alterparam d4 = $&b4
   alterparam d5 = $&b5
   alterparam d6 = $&b6
-  let stop = 5e-9 + $periods*0.37e-9
+  let stop = 2e-9 + $periods*0.3e-9
   set stop = "$&stop"
   reset
   tran 5p $stop 0 5p
   * a failed meas keeps its old value, so both start at 0 in each new plot
   let first = 0
   let last = 0
-  meas tran first when v(xdut.cp)=v(xdut.cn) cross=1 from=5n
-  meas tran last when v(xdut.cp)=v(xdut.cn) cross=$crossing from=5n
+  meas tran first when v(xdut.cp)=v(xdut.cn) cross=1 from=2n
+  meas tran last when v(xdut.cp)=v(xdut.cn) cross=$crossing from=2n
   let frequency = 0
   if last > first
     let frequency = $periods/(last - first)
   end
   let error = abs(frequency - 4492.8e6)
+  let trial_mhz = frequency/1e6
+  echo "trial code $trial: $&trial_mhz MHz"
   if $step < 7
     if frequency <= 4492.8e6
       set code = $trial

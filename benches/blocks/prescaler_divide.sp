@@ -52,7 +52,7 @@ croute div 0 2f
 .control
 set num_threads=1
 save v(cp) v(div) i(vsup)
-tran 2p $&tstop 0 1n
+tran 5p $&tstop 0 20p
 
 * a failed meas leaves these at zero, which prints ratio = 0
 let tcp = 0
