@@ -5,7 +5,9 @@
 .temp 27
 
 * Two copies of the block: XRINGC runs from 0.5 ns (ON held high), XRINGP sees one
-* 3 ns window from 5 ns. Each has its own supply so that its current can be read.
+* 3 ns window from 60 ns. Each has its own supply so that its current can be read.
+* The swing loop takes tens of nanoseconds to settle after ON rises, so the held ring
+* is read from 50 to 60 ns, after the loop has settled, as the trim search sees it.
 VDDC VDDC 0 {vdd}
 VDDP VDDP 0 {vdd}
 VDRV VDRV 0 {vdd}
@@ -15,7 +17,7 @@ ITRIMP ITRIMP 0 {itrim}
 
 * ON pins from inverters with real edges
 VONCIN ONCIN 0 PWL(0 {vdd} 0.4n {vdd} 0.5n 0)
-VONPIN ONPIN 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 8n 0 8.1n {vdd})
+VONPIN ONPIN 0 PWL(0 {vdd} 60n {vdd} 60.1n 0 63n 0 63.1n {vdd})
 XONCP ONC ONCIN VDRV VDRV sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XONCN ONC ONCIN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XONPP ONP ONPIN VDRV VDRV sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,17 +41,21 @@ CONIP ONIP 0 5f
 
 .save v(onp) v(tappc) v(tappp) v(itrimc) i(vddc) i(vddp)
 .save v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.ntail)
-.save v(xringp.ap) v(xringp.an) v(xringp.bp) v(xringp.bn) v(xringp.vbp)
+.save v(xringp.ap) v(xringp.an) v(xringp.bp) v(xringp.bn) v(xringp.vbp) v(xringc.vrep)
 
 .control
 set num_threads=1
-tran 5p 10n 0 10p
+tran 5p 64n 0 10p
 
-* continuous: mean frequency over the crossings from 3 ns on
-meas tran tc1 when v(xringc.bp)=v(xringc.bn) td=3n cross=1
-meas tran tc3 when v(xringc.bp)=v(xringc.bn) td=3n cross=3
-let nc = floor(2*(9.8n - tc1)/(tc3 - tc1)*0.9) + 1
-meas tran tcn when v(xringc.bp)=v(xringc.bn) td=3n cross=$&nc
+* continuous: mean frequency over the crossings from 50 ns on
+meas tran tc1 when v(xringc.bp)=v(xringc.bn) td=50n cross=1
+meas tran tc3 when v(xringc.bp)=v(xringc.bn) td=50n cross=3
+let nc = floor(2*(59.8n - tc1)/(tc3 - tc1)*0.9) + 1
+meas tran tcn when v(xringc.bp)=v(xringc.bn) td=50n cross=$&nc
+* the held ring early, as the earlier form of this bench read it
+meas tran te1 when v(xringc.bp)=v(xringc.bn) td=3n cross=1
+meas tran ten when v(xringc.bp)=v(xringc.bn) td=3n cross=41
+let freq_early_mhz = 20/(ten - te1)/1e6
 let freq_mhz = (nc - 1)/2/(tcn - tc1)/1e6
 
 * pulsed: crossings inside the window from 0.3 ns after ON to ON falling. The count
@@ -67,30 +73,31 @@ if tpn > toff
 end
 
 * frozen: the pulsed copy before its window, whole block
-meas tran frozen_a avg i(vddp) from=3n to=4.9n
+meas tran frozen_a avg i(vddp) from=50n to=59.9n
 let frozen_supply_ua = -frozen_a*1e6
-meas tran running_a avg i(vddc) from=3n to=10n
+meas tran running_a avg i(vddc) from=50n to=60n
 let running_supply_ua = -running_a*1e6
 
 * first edge: ON at the pin to stage A's first crossing
 meas tran tfirst when v(xringp.ap)=v(xringp.an) td=$&ton cross=1
 let first_edge_ps = (tfirst - ton)*1e12
 
-meas tran swing_v pp v(xringc.bp) from=3n to=10n
+meas tran swing_v pp v(xringc.bp) from=50n to=60n
 * the swing early and late in the continuous run, and at the end of the window
 meas tran swing_early_v pp v(xringc.bp) from=3n to=4n
-meas tran swing_late_v pp v(xringc.bp) from=9n to=10n
-meas tran swing_pulsed_v pp v(xringp.bp) from=7n to=8n
-meas tran tap_high_v max v(tappc) from=3n to=10n
-meas tran tap_low_v min v(tappc) from=3n to=10n
-meas tran tap_frozen_v min v(tappp) from=3n to=4.9n
-meas tran vbp_v avg v(xringc.vbp) from=3n to=10n
-meas tran vbp_step_mv pp v(xringp.vbp) from=4.9n to=6n
+meas tran swing_late_v pp v(xringc.bp) from=59n to=60n
+meas tran swing_pulsed_v pp v(xringp.bp) from=62n to=63n
+meas tran tap_high_v max v(tappc) from=50n to=60n
+meas tran tap_low_v min v(tappc) from=50n to=60n
+meas tran tap_frozen_v min v(tappp) from=50n to=59.9n
+meas tran vbp_v avg v(xringc.vbp) from=50n to=60n
+meas tran vbp_step_mv pp v(xringp.vbp) from=59.9n to=61n
 let vbp_step_mv = vbp_step_mv*1e3
-meas tran itrim_v avg v(itrimc) from=3n to=10n
+meas tran itrim_v avg v(itrimc) from=50n to=60n
 
 echo "freq_mhz = $&freq_mhz"
 echo "freq_pulsed_mhz = $&freq_pulsed_mhz"
+echo "freq_early_mhz = $&freq_early_mhz"
 echo "frozen_supply_ua = $&frozen_supply_ua"
 echo "running_supply_ua = $&running_supply_ua"
 echo "first_edge_ps = $&first_edge_ps"
@@ -104,5 +111,6 @@ echo "tap_frozen_v = $&tap_frozen_v"
 echo "vbp_v = $&vbp_v"
 echo "vbp_step_mv = $&vbp_step_mv"
 echo "itrim_v = $&itrim_v"
+write ring.raw v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.vrep) v(xringc.ntail) v(onp)
 .endc
 .end
