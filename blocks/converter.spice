@@ -7,6 +7,17 @@ XSWITCH TAIL ON MIDDLE VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as
 XSOURCE MIDDLE NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
+* Resistor-loaded NMOS pair, the one CML gain stage of the carrier path: both converter
+* stages and the ring's clock buffer. Its tail units sit outside, so each user sets the
+* current by the number of units it repeats.
+.subckt cml_stage VDD VSS INP INN TAIL OUTP OUTN
+XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* loads, about 3.3 kohm
+XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+.ends
+
 * One output chain. The carrier is AC-coupled into an inverter whose input rests at the
 * replica's threshold, so the duty cycle does not depend on the pair's common mode.
 .subckt converter_chain VDD VSS IN THRESHOLD OUT
@@ -29,13 +40,8 @@ CWIREGATE GATE VSS 1f
 .ends
 
 .subckt converter VDD VSS INP INN ON NTAIL OUTP OUTN
-* input pair
-XPREP AN INP PRETAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPREN AP INN PRETAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* loads, about 3.3 kohm
-XRPREP VDD AP VSS sky130_fd_pr__res_high_po_0p35 l=2.5
-XRPREN VDD AN VSS sky130_fd_pr__res_high_po_0p35 l=2.5
-* tail, 12 units, 3 x ITRIM
+* first stage, tail of 12 units, 3 x ITRIM
+XPRE VDD VSS INP INN PRETAIL AP AN cml_stage
 XPRE1 VSS NTAIL ON PRETAIL converter_unit
 XPRE2 VSS NTAIL ON PRETAIL converter_unit
 XPRE3 VSS NTAIL ON PRETAIL converter_unit
@@ -49,11 +55,8 @@ XPRE10 VSS NTAIL ON PRETAIL converter_unit
 XPRE11 VSS NTAIL ON PRETAIL converter_unit
 XPRE12 VSS NTAIL ON PRETAIL converter_unit
 
-* second pair, the same, driven hard by the first
-XSECONDP BN AP SECONDTAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSECONDN BP AN SECONDTAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRSECONDP VDD BP VSS sky130_fd_pr__res_high_po_0p35 l=2.5
-XRSECONDN VDD BN VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+* second stage, the same, driven hard by the first
+XSECOND VDD VSS AP AN SECONDTAIL BP BN cml_stage
 XSECOND1 VSS NTAIL ON SECONDTAIL converter_unit
 XSECOND2 VSS NTAIL ON SECONDTAIL converter_unit
 XSECOND3 VSS NTAIL ON SECONDTAIL converter_unit

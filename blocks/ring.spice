@@ -74,11 +74,8 @@ CWIREN OUTN VSS 2f
 * Clock buffer to the prescaler: a resistor-loaded pair that squares the tap's small
 * swing, because the SCL divider's clock pair miscounts on the ring's soft 0.26 V carrier.
 .subckt ring_clock_buffer VDD VSS INP INN ONI NTAIL OUTP OUTN
-XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* loads, about 3.3 kohm: 0.6 V of swing at 2 x ITRIM
-XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=2.5
-XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+* the converter's CML stage; 0.6 V of swing at 2 x ITRIM
+XSTAGE VDD VSS INP INN TAIL OUTP OUTN cml_stage
 * tail, 8 units
 XUNIT1 VSS NTAIL ONI TAIL converter_unit
 XUNIT2 VSS NTAIL ONI TAIL converter_unit
