@@ -18,6 +18,26 @@ All on scratch benches of the converter alone (CML source) or of the ring with i
 
 An inverter biased at its own threshold has almost no current at ss_cold, so no bias can be taken from one; fixed tail currents (copies of ITRIM) are needed for gain there. With the AC-coupled chain, the duty cycle depends on the first inverter's PMOS to NMOS ratio as well as on its DC threshold: at 4.5 GHz the first inverter is not driven rail to rail, so a ratio of 2 narrowed the high phase to nothing within 2 ns and a ratio of 4.5 narrowed the low phase. The kept ratio of 4 holds 45 to 55% at tt, but the balance moves with the ring's amplitude and with the corner.
 
+## Behind the real ring
+
+The converter's bench (`benches/blocks/converter_duty.sp`) now drives it from the ring with a DAC-like ITRIM sink, through the swap and the driver into the antenna, in a 3 ns window and with ON held high, beside the square source. The ss_cold runs use the bench's `ss_cold` section (the kit's ss MOSFET parameters with its high resistor and capacitor sets). Schematic, code 64 unless noted:
+
+| Corner | RP / RN duty, 3 ns window | RP / RN duty, ON held high | ON to SP at 90% | converter current, ON high |
+|---|---|---|---|---|
+| tt 1.8 V 27 C | 59 / 65% (single periods 35 to 88%) | 72 / 68% | 0.80 ns | 1.25 mA |
+| ss_cold | no carrier | no carrier | none | 0.64 mA |
+| ff_hot | 46 / 45% | 38 / 38% | 0.64 ns | 1.82 mA |
+
+## Cause at ss_cold
+
+At ss 1.62 V 0 C the PMOS threshold leaves the first inverter, biased at its own threshold, in weak inversion on both devices. With the square source the AC-coupled gate swings 0.46 to 1.03 V around the replica's 0.80 V, yet the first inverter's output only reaches 0.15 to 0.65 V, because its PMOS pull-up has almost no overdrive; the second inverter then never switches. A PMOS of 6 x the NMOS, a 32 fF coupling capacitor and a stronger chain (6/1.5, 9/3, 16/8) gave the same result. The ring's tap also shrinks at ss_cold to about 0.1 V peak to peak with ON held high, so the first pair gains little.
+
+Cross-coupled keepers between the two first-inverter outputs (1/3 of the inverter) latched: no carrier, and 0.2 mA with one output held high after ON fell.
+
+## Tried next, not adopted
+
+Biasing the first inverter's PMOS and NMOS gates separately (two coupling capacitors, a PMOS diode on four tail units and an NMOS diode fed from its mirror, both clamped to VDD while ON is low) gives the inverter a defined current at every corner: at ss_cold its output then swings 0.10 to 1.48 V with the square source. The next two inverters still fail to drive RP (0 to 0.35 V), and the converter draws 1.5 mA, so a gentler taper to RP and smaller CML tails are needed before it can replace the replica bias.
+
 ## Next
 
-A third CML stage, or a larger tail, so that the first inverter is driven rail to rail at ss_cold, and a duty-cycle loop that compares the averages of RP and RN and trims the bias of the AC-coupled gates. The converter's duty at ss_cold and ff_hot (design review DR18) stays open in `signoff/pending`.
+A split-bias first inverter with a taper of about 1.5 per stage to RP, and CML tails cut to meet the 6 pJ budget; then the duty at the three corners, the three codes and the 3-sigma offset. The converter's duty (design review DR12, DR18) stays open in `signoff/pending`.
