@@ -107,10 +107,12 @@ XRBOT2 RBOT1 RBOT2 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XRBOT3 RBOT2 RBOT3 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XRBOT4 RBOT3 RBOT4 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XRBOT5 RBOT4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=40
-* Replica: one stage load at 1/6 of the width and current. The fixed device would fall
-* below the kit's minimum width, so it is lengthened to 1/6 of the stage's instead.
+* Replica: one stage load at 1/6 of the width and current. Its fixed device is the
+* kit's narrowest, and its length sets the ring's centre: the stage nodes swing only 40
+* to 80% of VSW, so the replica is not an exact sixth. L=0.3 puts 4492.8 MHz at codes 40
+* to 49 at the three corners (ring bench, held); L=0.45 put it below code 0 at ff_hot.
 XREPLOAD VREP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREPFIX VREP VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREPFIX VREP VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * replica sink, 2.5 units, with its series device
 XREPSINKSW VREP VDD REPSINKMID VSS sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
 XREPSINK REPSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.5 nf=2 ad=1.087 as=2.175 pd=0.58 ps=9.82
