@@ -47,14 +47,15 @@ test: $(DEPS)
 signoff: $(DEPS)
 	signoff run signoff/diegate.toml
 
-# ring frequency at codes 0, 64 and 127 on the ring's own bench
+# The ring's bench at ITRIM 75, 91 and 107 uA (codes 0, 64 and 127) at the three
+# sign-off corners. freq_mhz is the held ring after its swing loop settles, freq_pulsed_mhz
+# a 3 ns window.
+RING_CURRENTS := 75u 91u 107u
 ring: $(DEPS)
-	@for corner in "tt 27 1.8" "ss 0 1.62" "ff 85 1.98"; do \
-	  set -- $$corner; \
-	  for current in 75u 91u 107u; do \
-	    echo "$$1 $$2 C $$3 V ITRIM $$current"; \
-	    $(PYTHON) scripts/run_deck.py benches/blocks/ring_frequency.sp $(BUILD)/ring/$$1-$$current \
-	      --process $$1 --temp $$2 --vdd $$3 --param itrim=$$current || exit 1; \
+	@for corner in tt ss_cold ff_hot; do \
+	  for current in $(RING_CURRENTS); do \
+	    signoff sim benches/blocks/blocks.toml ring --corner $$corner --at itrim=$$current \
+	      --out $(BUILD)/ring/$$corner-$$current || exit 1; \
 	  done; \
 	done
 
