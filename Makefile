@@ -36,10 +36,12 @@ $(DEPS): requirements.txt
 pulse: $(DEPS)
 	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "make pulse: CORNER is tt, ss or ff" >&2; exit 1; }
 	$(call SIM,pulse) $(if $(CODE),--at fixed=$(CODE)) --out $(PULSE_DIR)
-	@echo "record: $(PULSE_DIR)/..."
+	@echo "record: $$(ls $(PULSE_DIR)/spec/pulse/*/pulse.raw)"
 
 spectrum: $(DEPS)
-	$(PYTHON) -m measure.spectrum $(PULSE_DIR)/pulse.raw --data 1,0
+	@record=$$(ls $(PULSE_DIR)/spec/pulse/*/pulse.raw 2>/dev/null | head -1); \
+	test -n "$$record" || { echo "make spectrum: no record; run make pulse first" >&2; exit 1; }; \
+	$(PYTHON) -m measure.spectrum "$$record" --data 1,0
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests

@@ -21,18 +21,17 @@ carries it.
        misses 4492.8 MHz there.
      - serious
      - Current-mode stages with an LVT pair, an LVT latch on its own tail and
-       replica-held PMOS loads, gated by tail switches and a clamp. The ring
-       reaches 5.1 GHz at ss_cold and code 127 (5.4 GHz goal); see the
-       failure note on the ring's soft swing. *Open.*
+       replica-held PMOS loads, frozen by steering the input tail. The held
+       ring reaches 5232 MHz at ss_cold and code 127 (5.4 GHz goal); see the
+       failure note on the held ring's settling. *Open.*
      - ``make ring`` (ring bench, codes 0, 64 and 127 at three corners);
        the pulse bench at ss_cold.
    * - DR2
      - A 7-bit code cannot cover a device-limited corner spread at a fine LSB.
      - serious
-     - The replica loop holds the swing, so the frequency follows ITRIM. The
-       fixed-code spread is 1.05 to 1.22 with ON held high, but a 3 ns pulse
-       runs 210 to 340 MHz slower, which puts the pulsed code for 4492.8 MHz
-       beyond 119 at ff_hot. *Open.*
+     - The replica loop sets the loads, so the frequency follows ITRIM. With
+       ON held high and the loop settled the fixed-code spread is 1.01 to
+       1.05 and 4492.8 MHz lies at codes 40 to 49 at the three corners.
      - ``make ring``; the README's ring table.
    * - DR3
      - The bias cannot recharge the DAC's gates within the 20 ns PDB lead.
@@ -43,9 +42,10 @@ carries it.
    * - DR4
      - The centre-error budget left out terms.
      - serious
-     - Budget rebuilt with an LSB of 15 MHz. The replica-held ring's LSB is
-       about 8 MHz at tt with ON held high (``make ring``), but a 3 ns pulse
-       runs 300 to 510 MHz below the trim-mode frequency. *Open.*
+     - Budget rebuilt with an LSB of 15 MHz. The held ring's LSB near
+       4492.8 MHz is 9.5 to 11.6 MHz (``make ring``), and a 3 ns window runs
+       21 to 54 MHz above the held ring, against the budget's 8 MHz
+       trim-to-pulse offset. *Open.*
      - pulse bench, row centre_after_trim, with mismatch.
    * - DR5
      - Trimming in continuous mode trims a different circuit from the pulse.
@@ -97,9 +97,9 @@ carries it.
      - A ring with fixed loads does not follow its trim current.
      - serious
      - Replica loop on the loads' gate (VSW = 2/7 of VDD from poly units),
-       drain switches, tails and loop from ITRIM. Frequency rises with the
-       code at every corner; the nodes swing 0.13 to 0.26 V, well below VSW.
-       *Open* for 5.4 GHz at ss_cold.
+       tails and loop from ITRIM. The held ring's frequency rises with the
+       code at every corner by 1.27 to 1.36 over the code range; the nodes
+       swing 0.19 to 0.45 V, below VSW. *Open* for 5.4 GHz at ss_cold.
      - ``make ring`` at three corners; the replica loop's phase margin is not
        built (row replica_stability pending).
    * - DR12
@@ -119,10 +119,12 @@ carries it.
    * - DR14
      - The ON edge kicks the loads' gate bias.
      - serious
-     - Drain switches between the loads and the ring nodes, the same closed
-       switch in the replica. Pulsed and continuous frequencies still differ
-       by 210 to 340 MHz, because the ON edge moves NTAIL and the replica's
-       drain. *Open.*
+     - Drain switches first, which still left NTAIL and the replica's drain
+       moving at every ON edge and the held ring 15 to 20% slower after 30 ns.
+       Now the loads never switch: both tails conduct whenever the bias runs,
+       ON steers the input tail, and the switched buffers have their own tail
+       reference. A 3 ns window runs 21 to 54 MHz above the held ring
+       (4 MHz target). *Open.*
      - ring bench (``freq_mhz`` against ``freq_pulsed_mhz``).
    * - DR15
      - The hysteresis condition ignored the loads' curve and the drains.
@@ -161,9 +163,12 @@ carries it.
      - The frozen ring draws static current through the load on the clamped
        side, or loses its defined start.
      - serious
-     - Both loads are switched off by ONB, the OUTN clamps hold the other side
-       high, and ONI leads ONB so the first stage leaves the frozen state in
-       the right direction.
+     - The input tail is steered into OUTP while ON is low, so the frozen
+       state is held by the stage's own current (about 0.68 mA for the two
+       stages at tt and code 64, through the whole PDB window) and the latch.
+       FREEZE = NAND(ON, ONI) overlaps the tail switch at both edges. The
+       static current is the price of DR14's fix; this change of the plan has
+       not had a review of its own.
      - ring bench (``frozen_supply_ua``, ``first_edge_ps``); standby and
        energy benches.
    * - R2
@@ -171,9 +176,10 @@ carries it.
        code range spans at most 1.42 in current.
      - serious
      - The arithmetic holds for a ring whose frequency follows its current,
-       which the replica-held ring now does (fixed-code spread 1.04 to 1.18
-       with ON held high). No code-127 target other than the plan's 5.4 GHz
-       is adopted yet, and that one is missed at ss_cold (5165 MHz). *Open.*
+       which the held ring does (1.27 to 1.36 over the code range, fixed-code
+       spread 1.01 to 1.05). The replica's fixed device is chosen to put
+       4492.8 MHz mid-range (codes 40 to 49) rather than 5.4 GHz at ss_cold
+       and code 127, which is missed (5232 MHz). *Open.*
      - ``make ring``; the pulse bench at every corner.
    * - R3
      - IREF has no stated tolerance, and the trim range has almost none to
