@@ -3,7 +3,6 @@
 .include ../../blocks/swap.spice
 .include ../../blocks/driver.spice
 .param vdd=1.8
-.temp 27
 * RP duty; RN is its complement
 .param duty=0.5
 .param period={1/4492.8e6} edge=40p

@@ -4,7 +4,6 @@
 .include ../../blocks/prescaler.spice
 
 .param vdd=1.8
-.temp 27
 .param fin=4.5e9
 * toggle=1 keeps CP and CN running while PEN is low
 .param toggle=0

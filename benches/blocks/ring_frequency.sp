@@ -2,7 +2,6 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/ring.spice
 .param vdd=1.8 itrim=91u
-.temp 27
 
 * Two copies of the block: XRINGC runs from 0.5 ns (ON held high), XRINGP sees one
 * 3 ns window from 60 ns. Each has its own supply so that its current can be read.

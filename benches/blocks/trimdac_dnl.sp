@@ -1,6 +1,5 @@
 * trimdac: ITRIM against code, LSB and DNL
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 .option seed=1
 .include ../../blocks/bias.spice
