@@ -93,9 +93,19 @@ CWIREP OUTP VSS 2f
 CWIREN OUTN VSS 2f
 .ends
 
+* Swing amplifier of the replica loop: PMOS pair on ITRIM / 8 into an NMOS mirror.
+* FREP high raises VBP.
+.subckt ring_swing_amplifier VDD VSS ITRIM FREP FREF VBP
+XAMPTAIL ATAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=2.61 pd=1.16 ps=8.9
+XAMPREP AMPD FREP ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
+XAMPREF VBP FREF ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
+XMIRD AMPD AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIRO VBP AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
 * Reference, tail bias and replica loop. VBP sets the loads so that a replica load carrying
 * 1/6 of a stage's current drops VSW (the architecture, Ring stage).
-.subckt ring_bias VDD VSS ITRIM NTAIL VBP VREP
+.subckt ring_bias VDD VSS ITRIM NTAIL VBP VREP VBPDRIVE
 * reference diode; the trim DAC sinks ITRIM from it. L=0.25 copies within 0.95 to 1.07 over corners
 * and keeps ITRIM near 0.6 V at ss_cold; L=0.15 copies 1.4 to 2.3 times.
 XREF ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=32 ad=13.92 as=14.79 pd=9.28 ps=17.02
@@ -136,12 +146,9 @@ XFREPSINKSW FREP VDD FREPSINKMID VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 
 XFREPSINK FREPSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFREFSINKSW FREF VDD FREFSINKMID VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XFREFSINK FREFSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* amplifier: PMOS pair on ITRIM / 8 into an NMOS mirror. VREP high raises VBP.
-XAMPTAIL ATAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=2.61 pd=1.16 ps=8.9
-XAMPREP AMPD FREP ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
-XAMPREF VBP FREF ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
-XMIRD AMPD AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIRO VBP AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Amplifier. Its output is a port of its own, VBPDRIVE, which the ring ties to VBP; the
+* stability bench breaks the loop there.
+XAMPLIFIER VDD VSS ITRIM FREP FREF VBPDRIVE ring_swing_amplifier
 * dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources
 XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * wire loads, estimated
@@ -151,7 +158,7 @@ CWIREVREP VREP VSS 5f
 .ends
 
 .subckt ring_oscillator VDD VSS ITRIM ON ONI NTAIL TAPP TAPN CP CN
-XBIAS VDD VSS ITRIM NTAIL VBP VREP ring_bias
+XBIAS VDD VSS ITRIM NTAIL VBP VREP VBP ring_bias
 
 * ON buffering. ONI must lead ONB: the tails and the clamps act first, so that
 * the first stage pulls its OUTN down before the loads connect. With the
