@@ -149,8 +149,10 @@ XFREFSINK FREFSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=
 * Amplifier. Its output is a port of its own, VBPDRIVE, which the ring ties to VBP; the
 * stability bench breaks the loop there.
 XAMPLIFIER VDD VSS ITRIM FREP FREF VBPDRIVE ring_swing_amplifier
-* dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources
-XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* Dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources.
+* 18 x 18 holds the loop's phase margin at 63 deg at ss_cold, code 127, ON low; 10 x 10
+* gave 49 deg there. It slows VBP's slew after PDB rises by about 1.6 times.
+XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 * wire loads, estimated
 CWIRENTAIL NTAIL VSS 10f
 CWIREVBP VBP VSS 10f
