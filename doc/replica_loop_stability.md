@@ -1,0 +1,41 @@
+# Replica loop stability bench
+
+`benches/stability.sp` (signoff bench `stability`) measures the loop gain of the ring's swing-replica loop. The loop runs from VBP through the replica load to VREP, through the follower to FREP, and through the swing amplifier back to VBP.
+
+## Bench
+
+| Part | As in the macro |
+|---|---|
+| ITRIM | bias and trim DAC from IREF = 10 uA, DAC bits and PDB from buf_2 cells, codes 0 and 127 |
+| supply | 0.5 ohm each way, the core's branch and headers, the core's MIM decoupling |
+| VBP's load | `ring_bias` (replica, XCVBP, wires), both `ring_stage`s, both `ring_tap`s, the ring's wire loads |
+| ON | ONI and ONB from buf_2 cells at static levels |
+
+The amplifier's output is the port VBPDRIVE of `ring_bias`, which the ring ties to VBP. The bench opens it with a series voltage source and a shunt current source into VBP, so VBP's real load stays on the loop side. Two .ac runs, one injection each, give Tv = -v(VBPDRIVE)/v(VBP) and Ti = i_amplifier/i_load, and the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian's method, in Middlebrook's form). On a toy loop with a known gain the formula agreed with the exact gain to 1e-12.
+
+ON low is covered as well as ON high. While ON is low the frozen-state clamps hang both stages' OUTP nodes on VREP, the loop's second pole. That costs 5 to 14 degrees, and ON low is the worst case at every corner. The loop runs through the whole PDB window between pulses, so both states count.
+
+The bench prints `phase_margin_deg` (the smallest of the four cases) and `unity_gain_mhz` for that case. Each case also gets its own margin, unity-gain frequency, DC loop gain and VBP. A case whose gain does not cross 0 dB, or whose phase at DC is not near 0, prints an error and no figures, and then `phase_margin_deg` is not printed.
+
+## Results
+
+Schematic, `signoff sim signoff/diegate.toml stability --corner CORNER`.
+
+| Corner | code 0 | code 127 | code 0, ON low | code 127, ON low | Unity gain, worst case |
+|---|---|---|---|---|---|
+| tt | 82.2 deg | 79.6 deg | 76.4 deg | 72.0 deg | 31.8 MHz |
+| ss_cold | 81.8 deg | 74.2 deg | 77.0 deg | 63.4 deg | 26.1 MHz |
+| ff_hot | 84.3 deg | 91.4 deg | 77.4 deg | 89.4 deg | 27.6 MHz |
+
+At ff_hot and code 127 the DC loop gain is only 26 dB (44 to 50 dB elsewhere), so the swing is held within about 5% there.
+
+## Check against a transient
+
+At tt, code 127, ON low, a 1 uA step into VBP was run as a transient on the same circuit (scratch copy of the bench, reltol 1e-6), with XCVBP at 10 x 10 and at 18 x 18. Overshoot is VBP's peak over its settled value.
+
+| XCVBP | Margin | Unity gain | Overshoot, transient | Overshoot, from the .ac closed-loop impedance | Overshoot, two-pole model of the margin |
+|---|---|---|---|---|---|
+| 10 x 10 | 61.4 deg | 56.5 MHz | 17.5%, peak at 5.4 ns | 17.0%, peak at 5.4 ns | 12.3% |
+| 18 x 18 | 72.0 deg | 31.8 MHz | 5.1%, peak at 12.7 ns | 4.1%, peak at 13.0 ns | 0.8% |
+
+The transient follows the bench's linear network. The overshoot falls with the margin as a loop with this margin should. The two-pole model reads low, because the phase falls faster above the unity-gain frequency than one extra pole gives.
