@@ -13,7 +13,7 @@
 
 The amplifier's output is the port VBPDRIVE of `ring_bias`, which the ring ties to VBP. The bench opens it with a series voltage source and a shunt current source into VBP, so VBP's real load stays on the loop side. Two .ac runs, one injection each, give Tv = -v(VBPDRIVE)/v(VBP) and Ti = i_amplifier/i_load, and the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian's method, in Middlebrook's form). On a toy loop with a known gain the formula agreed with the exact gain to 1e-12.
 
-ON low is covered as well as ON high. While ON is low the frozen-state clamps hang both stages' OUTP nodes on VREP, the loop's second pole. That costs 5 to 14 degrees, and ON low is the worst case at every corner. The loop runs through the whole PDB window between pulses, so both states count.
+ON low is covered as well as ON high. While ON is low the frozen-state clamps hang both stages' OUTP nodes on VREP, the loop's second pole. That costs 2 to 11 degrees, and ON low is the worst case at every corner. The loop runs through the whole PDB window between pulses, so both states count.
 
 The bench prints `phase_margin_deg` (the smallest of the four cases) and `unity_gain_mhz` for that case. Each case also gets its own margin, unity-gain frequency, DC loop gain and VBP. A case whose gain does not cross 0 dB, or whose phase at DC is not near 0, prints an error and no figures, and then `phase_margin_deg` is not printed.
 
