@@ -2,6 +2,7 @@
 .include ../blocks/bias.spice
 .include ../blocks/trimdac.spice
 .include ../blocks/core.spice
+.include ../blocks/headers.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
@@ -57,8 +58,12 @@ XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
 XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 XCORE VDDCORE VSS ITRIM ON INV SP SN CP CN core
 
-* core supply branch and decoupling, as in the macro top
-RWIRECORE VDD VDDCORE 0.3
+* supply branches, power-down headers and decoupling, as in the macro top
+RWIRECORE VDD VDDCOREIN 0.3
+RWIREDRIVER VDD VDDDRIVERIN 0.3
+XHEADERS VDD VSS PDB VDDCOREIN VDDDRIVERIN VDDCORE VDDDRIVER headers
+XDECAPDRIVER1 VDDDRIVER VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XDECAPDRIVER2 VDDDRIVER VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XDECAPCORE1 VDDCORE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XDECAPCORE2 VDDCORE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 CWIREITRIM ITRIM VSS 20f
@@ -70,20 +75,20 @@ CLOADCP CP VSS 15f
 CLOADCN CN VSS 15f
 
 * The ring's tail current is read as the current of the core's supply branch,
-* (v(VDD) - v(VDDCORE)) / 0.3 ohm: both tails plus the ring's buffers and its
+* (v(VDD) - v(VDDCOREIN)) / 0.3 ohm: both tails plus the ring's buffers and its
 * reference diode. The tail devices sit inside the core, whose instance names
 * the sign-off tool may renumber, so their own currents are not used.
-.save v(pdb) v(cp) v(vdd) v(vddcore)
+.save v(pdb) v(cp) v(vdd) v(vddcorein)
 
 .control
 set num_threads=1
 tran 10p 225n 0 20p
-let core_current = (v(vdd) - v(vddcore)) / 0.3
+let core_current = (v(vdd) - v(vddcorein)) / 0.3
 write bias_code0.raw v(pdb) v(cp) core_current
 alterparam code=127
 reset
 tran 10p 225n 0 20p
-let core_current = (v(vdd) - v(vddcore)) / 0.3
+let core_current = (v(vdd) - v(vddcorein)) / 0.3
 write bias_code127.raw v(pdb) v(cp) core_current
 .endc
 .end
