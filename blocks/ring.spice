@@ -82,18 +82,39 @@ CWIREN OUTN VSS 2f
 * reference diode; the trim DAC sinks ITRIM from it. L=0.25 copies within 0.95 to 1.07 over corners
 * and keeps ITRIM near 0.6 V at ss_cold; L=0.15 copies 1.4 to 2.3 times.
 XREF ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=32 ad=13.92 as=14.79 pd=9.28 ps=17.02
-* copy at ITRIM / 4 into the tail diode
-XNCOPY NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
-* series device matching the tail switches
-XTAILREFSW NTAIL VDD TAILREFMID VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* tail diode, one unit
-XTAILREF TAILREFMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Buffers' tail reference, a copy of the ring's. The taps, clock buffer and converter
-* switch their tails with ON; on NTAIL they moved it by 20 mV at every ON edge, which
-* shifted the ring's frequency for 20 ns.
-XNCOPYBUFFER NBUFFER ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
-XBUFFERREFSW NBUFFER VDD BUFFERREFMID VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBUFFERREF BUFFERREFMID NBUFFER VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* NTAIL reference: four legs of ITRIM / 4, each into a one-unit diode. Four diodes settle
+* the tail gates four times faster than one; identical one-finger legs keep the copy ratio,
+* which a multi-finger diode would raise (the kit bins on finger width).
+XNCOPY1 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XTAILREFSW1 NTAIL VDD TAILREFMID1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAILREF1 TAILREFMID1 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNCOPY2 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XTAILREFSW2 NTAIL VDD TAILREFMID2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAILREF2 TAILREFMID2 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNCOPY3 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XTAILREFSW3 NTAIL VDD TAILREFMID3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAILREF3 TAILREFMID3 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNCOPY4 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XTAILREFSW4 NTAIL VDD TAILREFMID4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAILREF4 TAILREFMID4 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* NTAIL start-up charger. While the sense unit carries less than ITRIM / 16 (NTAIL more
+* than about half an overdrive low) TAILSTART rises and the follower charges NTAIL; in
+* steady state TAILSTART sits near VSS and the follower is off.
+XTAILSENSESOURCE TAILSTART ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16  $ ITRIM / 16
+XTAILSENSE TAILSTART NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTAILCHARGE VDD TAILSTART NTAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Buffers' tail reference, a copy of the ring's with three legs. The taps, clock buffer
+* and converter switch their tails with ON; on NTAIL they moved it by 20 mV at every ON
+* edge, which shifted the ring's frequency for 20 ns.
+XNCOPYBUFFER1 NBUFFER ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XBUFFERREFSW1 NBUFFER VDD BUFFERREFMID1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBUFFERREF1 BUFFERREFMID1 NBUFFER VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNCOPYBUFFER2 NBUFFER ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XBUFFERREFSW2 NBUFFER VDD BUFFERREFMID2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBUFFERREF2 BUFFERREFMID2 NBUFFER VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNCOPYBUFFER3 NBUFFER ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XBUFFERREFSW3 NBUFFER VDD BUFFERREFMID3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBUFFERREF3 BUFFERREFMID3 NBUFFER VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * About 0.45 pF on NTAIL, so that the charge the tails still move at ON shifts it by tens
 * of mV at most. 1.8 pF held the ring at its balanced point for 50 ns after PDB rose.
 XCNTAIL NTAIL VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
@@ -129,6 +150,14 @@ XAMPREP AMPD FREP ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=
 XAMPREF VBP FREF ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
 XMIRD AMPD AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIRO VBP AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBP start-up pull-down. The supply header's ramp drags VBP to VDD through XCVBP. While
+* the replica sits below an NMOS threshold (loads far too weak) VBPSTART rises and pulls
+* VBP down through a diode, which slows the pull as VBP nears threshold instead of
+* overshooting it; the replica answers VBP too late for a plain switch.
+XVBPSENSESOURCE VBPSTART ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ITRIM / 32
+XVBPSENSE VBPSTART VREP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVBPPULLDIODE VBP VBP VBPPULLMID VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVBPPULL VBPPULLMID VBPSTART VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources
 XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * wire loads, estimated
