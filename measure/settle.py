@@ -51,12 +51,18 @@ def rising_edge(time, values, name, path):
 
 
 def cycle_bounds(time, clock, edge, path):
-    """Rising crossings of v(cp) at half its swing after PDB rises."""
-    after = time >= edge
-    swing = clock[after].max() - clock[after].min()
+    """Rising crossings of v(cp) after PDB rises, at the middle of its settled swing.
+
+    The level comes from the record from REFERENCE_DELAY_S after PDB on, since v(cp) ramps
+    up from 0 V with the core's supply and a level from the whole record misses the ring.
+    """
+    settled = time >= edge + REFERENCE_DELAY_S
+    if np.count_nonzero(settled) < 10:
+        raise MeasureError(f"{path}: no record from {REFERENCE_DELAY_S * 1e9:.0f} ns after PDB rises")
+    swing = clock[settled].max() - clock[settled].min()
     if swing < SWING_V:
         raise MeasureError(f"{path}: no ring cycles, v(cp) swings {swing:.3g} V after PDB rises")
-    bounds = crossings(time, clock, clock[after].min() + swing / 2, rising=True)
+    bounds = crossings(time, clock, clock[settled].min() + swing / 2, rising=True)
     bounds = bounds[bounds > edge]
     if len(bounds) < 2:
         raise MeasureError(f"{path}: no ring cycles, v(cp) rises {len(bounds)} times after PDB rises")

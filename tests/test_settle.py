@@ -22,8 +22,12 @@ RIPPLE_A = 0.4e-3
 STOP_S = 225e-9
 
 
-def record(path, tau, stop=STOP_S, ring=True, drop=(), seed=5):
-    """PDB rising at EDGE_S; current settling as exp(-t / tau) with a ripple locked to v(cp)."""
+def record(path, tau, stop=STOP_S, ring=True, drop=(), seed=5, small_swing=False):
+    """PDB rising at EDGE_S; current settling as exp(-t / tau) with a ripple locked to v(cp).
+
+    With small_swing, v(cp) ramps up from 0 V with the supply and the ring swings 0.3 V
+    below VDD, as a CML output does.
+    """
     time = uneven_time(stop, seed)
     delay = time - EDGE_S
     pdb = VDD * np.clip(delay / EDGE_LENGTH_S + 0.5, 0.0, 1.0)
@@ -34,6 +38,9 @@ def record(path, tau, stop=STOP_S, ring=True, drop=(), seed=5):
     sharpness = 2.0 / (20e-12 * 2 * np.pi * RING_HZ)
     square = np.clip(sharpness * np.sin(phase), -1.0, 1.0)
     clock = np.where(running & ring, VDD / 2 * (1 + square), 0.0)
+    if small_swing:
+        supply = VDD * np.clip(delay / 5e-9, 0.0, 1.0)
+        clock = np.where(running & ring, supply - 0.15 * (1 - square), supply)
 
     settling = np.where(delay > 0, 1 - STEP_FRACTION * np.exp(-np.maximum(delay, 0) / tau), 0.0)
     ripple = np.where(running, np.sin(phase) + 0.6 * np.sin(2 * phase + 1.0), 0.0)
@@ -59,6 +66,12 @@ def test_known_settling_within_a_cycle(tmp_path):
     measured = figures([record(tmp_path / "bias_code0.raw", 3e-9)])
     assert measured["settle_ns"] == pytest.approx(expected_ns(3e-9), abs=1e9 / RING_HZ)
     assert measured["settle_code0_ns"] == measured["settle_ns"]
+
+
+def test_small_swing_after_a_supply_ramp(tmp_path):
+    # the switching level must come from the settled swing, not from the ramp from 0 V
+    measured = figures([record(tmp_path / "bias_code0.raw", 3e-9, small_swing=True)])
+    assert measured["settle_ns"] == pytest.approx(expected_ns(3e-9), abs=2e9 / RING_HZ)
 
 
 def test_twice_the_time_constant_reads_longer(tmp_path):
