@@ -49,9 +49,9 @@ XBD4 D4IN 0 0 LOGIC LOGIC D4 sky130_fd_sc_hd__buf_2
 XBD5 D5IN 0 0 LOGIC LOGIC D5 sky130_fd_sc_hd__buf_2
 XBD6 D6IN 0 0 LOGIC LOGIC D6 sky130_fd_sc_hd__buf_2
 * The ring's ON buffers are not a subcircuit of their own, so buf_2 cells drive ONI and
-* FREEZE with the same static levels; at DC and in .ac only those levels matter.
+* ONB with the same static levels; at DC and in .ac only those levels matter.
 XBONI ONIN 0 0 LOGIC LOGIC ONI sky130_fd_sc_hd__buf_2
-XBFREEZE ONBIN 0 0 LOGIC LOGIC FREEZE sky130_fd_sc_hd__buf_2
+XBONB ONBIN 0 0 LOGIC LOGIC ONB sky130_fd_sc_hd__buf_2
 
 * bias, trim DAC, headers and core supply branch, wired as in the macro top
 XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
@@ -65,20 +65,20 @@ CWIREITRIM ITRIM VSS 20f
 
 * Replica loop, broken between the amplifier's output (VBPDRIVE) and VBP. Tian's
 * method: a series voltage and a shunt current injection, one at a time, both bench parts.
-XRINGBIAS VDDCORE VSS ITRIM NTAIL NBUFFER VBP VREP VBPDRIVE ring_bias
+XRINGBIAS VDDCORE VSS ITRIM NTAIL VBP VREP VBPDRIVE ring_bias
 VPROBE VBP VBPDRIVE DC 0 AC 0
 IPROBE 0 VBP DC 0 AC 0
 
 * VBP's real load: both stages and both taps, wired as in ring_oscillator. The clock
-* buffer and the converter hang on NBUFFER and the taps only, so they are left out.
-XSTAGEA VDDCORE VSS BN BP ONI FREEZE VBP NTAIL AP AN ring_stage
-XSTAGEB VDDCORE VSS AP AN ONI FREEZE VBP NTAIL BP BN ring_stage
-XTAPA VDDCORE VSS AP AN ONI VBP NBUFFER CLOCKP CLOCKN ring_tap
-XTAPB VDDCORE VSS BP BN ONI VBP NBUFFER TAPP TAPN ring_tap
+* buffer and the converter hang on NTAIL and the taps only, so they are left out.
+XSTAGEA VDDCORE VSS BN BP ONI ONB VBP NTAIL VREP AP AN ring_stage
+XSTAGEB VDDCORE VSS AP AN ONI ONB VBP NTAIL VREP BP BN ring_stage
+XTAPA VDDCORE VSS AP AN ONI VBP NTAIL CLOCKP CLOCKN ring_tap
+XTAPB VDDCORE VSS BP BN ONI VBP NTAIL TAPP TAPN ring_tap
 * ring_oscillator's wire loads
 CWIRENTAIL NTAIL VSS 20f
 CWIREVBP VBP VSS 20f
-CWIREFREEZE FREEZE VSS 3f
+CWIREONB ONB VSS 5f
 CWIREONI ONI VSS 8f
 CWIREVREP VREP VSS 10f
 * clock buffer and converter inputs with their wires, estimated

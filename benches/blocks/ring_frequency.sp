@@ -39,7 +39,7 @@ CONIC ONIC 0 5f
 CONIP ONIP 0 5f
 
 .save v(onp) v(tappc) v(tappp) v(itrimc) i(vddc) i(vddp)
-.save v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.ntail)
+.save v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(ntailc)
 .save v(xringp.ap) v(xringp.an) v(xringp.bp) v(xringp.bn) v(xringp.vbp) v(xringc.vrep)
 
 .control
@@ -110,6 +110,6 @@ echo "tap_frozen_v = $&tap_frozen_v"
 echo "vbp_v = $&vbp_v"
 echo "vbp_step_mv = $&vbp_step_mv"
 echo "itrim_v = $&itrim_v"
-write ring.raw v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.vrep) v(xringc.ntail) v(onp)
+write ring.raw v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.vrep) v(ntailc) v(onp)
 .endc
 .end

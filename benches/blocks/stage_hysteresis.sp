@@ -8,10 +8,10 @@
 VDD VDD 0 {vdd}
 * trim current, sunk as the DAC does; code 0 (75 uA) and code 127 (107 uA)
 ITRIM ITRIM 0 75u
-XBIAS VDD 0 ITRIM NTAIL NBUFFER VBP VREP VBP ring_bias
+XBIAS VDD 0 ITRIM NTAIL VBP VREP VBP ring_bias
 * ON held high
 VONI ONI 0 {vdd}
-VFREEZE FREEZE 0 0
+VONB ONB 0 0
 * The next stages are held frozen: at DC their input gates are the whole load, and a
 * live latch at a balanced input has no single operating point.
 VFROZENI FROZENI 0 0
@@ -27,9 +27,9 @@ VHALF INP CM DC 0 PWL(0 0 50n -80m 1.05u 80m 2.05u -80m)
 EHALF INN CM INP CM -1
 
 * Swept stage, with its real load: the next stage's input pair and a tap
-XSTAGE VDD 0 INP INN ONI FREEZE VBP NTAIL OUTP OUTN ring_stage
-XNEXT VDD 0 OUTP OUTN FROZENI FROZENB VBP NTAIL NEXTP NEXTN ring_stage
-XTAP VDD 0 OUTP OUTN ONI VBP NBUFFER TAPP TAPN ring_tap
+XSTAGE VDD 0 INP INN ONI ONB VBP NTAIL VREP OUTP OUTN ring_stage
+XNEXT VDD 0 OUTP OUTN FROZENI FROZENB VBP NTAIL VREP NEXTP NEXTN ring_stage
+XTAP VDD 0 OUTP OUTN ONI VBP NTAIL TAPP TAPN ring_tap
 
 * Copy with both outputs forced at balance (VFORCE), for the node conductances. OUTP alone
 * is then moved by VSTEP. With ideal tails both pairs carry only the differential, so
@@ -37,9 +37,9 @@ XTAP VDD 0 OUTP OUTN ONI VBP NBUFFER TAPP TAPN ring_tap
 * G is the node's whole incremental conductance (load plus every drain's gds) and gm the
 * latch device's. The latch ratio is gm / G = gm / (gm + Yd), gm from the latch device's
 * operating point, since its gate is the other output and can't be driven apart.
-XFORCED VDD 0 INP INN ONI FREEZE VBP NTAIL FORCEDP FORCEDN ring_stage
-XFORCEDNEXT VDD 0 FORCEDP FORCEDN FROZENI FROZENB VBP NTAIL FORCEDNEXTP FORCEDNEXTN ring_stage
-XFORCEDTAP VDD 0 FORCEDP FORCEDN ONI VBP NBUFFER FORCEDTAPP FORCEDTAPN ring_tap
+XFORCED VDD 0 INP INN ONI ONB VBP NTAIL VREP FORCEDP FORCEDN ring_stage
+XFORCEDNEXT VDD 0 FORCEDP FORCEDN FROZENI FROZENB VBP NTAIL VREP FORCEDNEXTP FORCEDNEXTN ring_stage
+XFORCEDTAP VDD 0 FORCEDP FORCEDN ONI VBP NTAIL FORCEDTAPP FORCEDTAPN ring_tap
 VFORCE FORCE 0 {vdd*6/7}
 VSTEP FORCEDP FORCE DC 0
 VHOLD FORCEDN FORCE DC 0
