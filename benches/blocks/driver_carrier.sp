@@ -42,7 +42,7 @@ XINV VDD VSS INVIN INV pin_inverter
 * Converter inputs: VDD less one pulse train per window, so RP/RN are low before
 * and after each window. RP's 50% width is duty x period from the window's start,
 * RN rises as RP falls; 14 RP and 13 RN cycles fill the 3 ns window. The
-* inverters' slower rise narrows both pulses, so a first run sets the widening
+* inverters' slower rise narrows both pulses, so short first runs set the widening
 * skew that puts RP's duty at half supply on the duty asked for.
 .param skew=0
 VCONVTOP CONVTOP 0 {vdd}
@@ -76,17 +76,31 @@ CANTENNAN OUTN 0 100f
 
 .control
 set num_threads=1
-* first run, window 0 only: RP's duty over its middle cycles sets the skew
-tran 5p 4.6n 0 10p
-let period = 1/4492.8e6
-let half = v(mid)[0]
-meas tran skewrise1 when v(rp)=half rise=4
-meas tran skewfall1 when v(rp)=half fall=4
-meas tran skewrise2 when v(rp)=half rise=10
-let rpduty = (skewfall1 - skewrise1)/((skewrise2 - skewrise1)/6)
-let skewset = (v(dutyset)[0] - rpduty)*period
-alterparam skew = $&skewset
-reset
+* Short runs of window 0 set the skew from RP's duty over its middle cycles.
+* Five half steps, since RP's duty moves 1.3 to 2.2 times as much as the skew
+* at ss_cold and one full step overshoots.
+set skewtotal = 0
+repeat 5
+  tran 5p 4.6n 0 10p
+  let period = 1/4492.8e6
+  let half = v(mid)[0]
+  let skewrise1 = 0
+  let skewfall1 = 0
+  let skewrise2 = 0
+  meas tran skewrise1 when v(rp)=half rise=4
+  meas tran skewfall1 when v(rp)=half fall=1 td=$&skewrise1
+  meas tran skewrise2 when v(rp)=half rise=10
+  let rpduty = v(dutyset)[0]
+  if skewrise2 gt skewrise1
+    if skewfall1 gt skewrise1
+      let rpduty = (skewfall1 - skewrise1)/((skewrise2 - skewrise1)/6)
+    end
+  end
+  let skewnew = $skewtotal + 0.5*(v(dutyset)[0] - rpduty)*period
+  set skewtotal = "$&skewnew"
+  alterparam skew = $skewtotal
+  reset
+end
 tran 5p 20n 0 10p
 * uniform 5 ps grid for the sums below
 linearize
@@ -128,7 +142,7 @@ let omega = 2*pi*4492.8e6
 
 * RP's duty at half supply, middle of window 0
 meas tran rprise1 when v(rp)=half rise=4
-meas tran rpfall1 when v(rp)=half fall=4
+meas tran rpfall1 when v(rp)=half fall=1 td=$&rprise1
 meas tran rprise2 when v(rp)=half rise=10
 let rp_duty_percent = 100*(rpfall1 - rprise1)/((rprise2 - rprise1)/6)
 
