@@ -69,18 +69,20 @@ xst6 SSRC NSCL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xst7 SSRC NSCL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xst8 SSRC NSCL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* converter, SP AC-coupled into a self-biased inverter. At ss_cold the inverter
-* biases near threshold and stops following above about 3 GHz input.
+* Converter, SP AC-coupled into a self-biased inverter. Its devices are wide and short so
+* that it follows a 2.7 GHz input at ss_cold: at 2/0.18 and 1/0.15 the first inverter's
+* output swung only 0.45 V there and DIV stopped. The short PMOS of the first and third
+* inverters leak about 0.4 uA at ff_hot while PEN is low.
 xcc SP CA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc1p CX1 CA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1n CX1 CA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1p CX1 CA VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xc1n CX1 CA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * bias feedback of about 20 kohm, open while PEN is low
 xcfn CA PEN CX1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * PEN low pulls CA high, so CK1 sits low
 xcca CA PEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc2p CX2 CX1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xc2n CX2 CX1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xc3p CK1 CX2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xc2p CX2 CX1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xc2n CX2 CX1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3p CK1 CX2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc3n CK1 CX2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * wire load estimate
 cwca CA VSS 1f
