@@ -76,7 +76,7 @@ CCN CN VSS 15f
 * square source into the converter; its tail bias from a ring_bias copy
 .subckt square_chain VDD VSS VDDCONVERTER ON RP RN SP SN OUTP OUTN
 XTRIM ITRIM VSS trim_sink
-XBIAS VDD VSS ITRIM NTAIL VBP VREP ring_bias
+XBIAS VDD VSS ITRIM RINGTAIL NTAIL VBP VREP ring_bias
 XSOURCE VDD VSS SOURCEP INN cml_source
 VOFFSET SOURCEP INP {voff}
 * ON through the ring's two ON inverters, as ONI is
