@@ -38,6 +38,36 @@ Cross-coupled keepers between the two first-inverter outputs (1/3 of the inverte
 
 Biasing the first inverter's PMOS and NMOS gates separately (two coupling capacitors, a PMOS diode on four tail units and an NMOS diode fed from its mirror, both clamped to VDD while ON is low) gives the inverter a defined current at every corner: at ss_cold its output then swings 0.10 to 1.48 V with the square source. The next two inverters still fail to drive RP (0 to 0.35 V), and the converter draws 1.5 mA, so a gentler taper to RP and smaller CML tails are needed before it can replace the replica bias.
 
+## Behind the ring that steers its input tail
+
+After the ring's stages changed to steer their input tail while ON is low, the bench's square-source copy no longer built: `ring_bias` gained the buffers' reference port. The copy now takes its tail units from that reference (NBUFFER), as the converter does in the ring. Runs of `benches/blocks/converter_duty.sp` with the committed converter, code 64 (ITRIM 91 uA), schematic, tt from the kit's combined section and ss_cold/ff_hot from the bench's own sections:
+
+| Corner | RP / RN duty, 3 ns window | RP / RN duty, ON held high | ON to SP at 90% | converter current, ON high | converter current, ON low |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 87 / 21% (3 and 4 periods) | 31 / 28% | 0.96 ns | 1.21 mA | 0.19 uA |
+| ss_cold | no carrier | no carrier | none | 0.59 mA | 0.23 uA |
+| ff_hot | 43 / 30% | 30 / 29% | 0.75 ns | 2.25 mA | 1.43 uA |
+
+The converter's input at code 64, with ON held high after settling: 0.128 V differential peak at 5.30 GHz at ss_cold and 0.195 V at 5.36 GHz at ff_hot. The held ring runs near 5.3 GHz at code 64, so each half-period is about 94 ps.
+
+## Offset against the input's slope
+
+For a sine of differential peak A, an input offset Vos moves the duty by asin(Vos / A) / pi. At ss_cold (A = 0.128 V) the 3-sigma offset of today's 6/0.15 pair, 22.7 mV from the kit's matching constant and its geometry factors (25 mV with margin), alone gives 43.7%. The duty stays above 47% only below about 12 mV, which an nfet_01v8 pair of 8/0.25 reaches (12.8 mV) at about twice the input capacitance.
+
+The tap in front of the converter is an LVT pair of 1.5/0.15. Its 3-sigma offset from the kit's LVT constant is about 49 mV, and its gain is near one, so it alone moves the duty to about 37% at ss_cold. A converter cannot remove an offset that arrives with the signal; the tap's pair needs about sixteen times its area, or the converter needs an input that does not pass through it.
+
+## Trials on the scratch bench
+
+Converter alone behind a sine source at the tap's levels and 5.3 GHz, into the swap, the driver and the antenna, 3 ns window, code 64. None was adopted.
+
+| Back end after two resistor-loaded pairs (8/0.25 pair on 2 x ITRIM, then 4/0.15 on 2 to 3 x ITRIM) | Result |
+|---|---|
+| split-bias first inverter, plain inverters, cross-coupled inverters between the two chains | the split-bias output has no DC reference: it sits at 0.29 V mean at ss_cold and 0.63 V at tt, below the next inverter's threshold; the cross-coupled inverters fight while ON is low (both chains alike), about 0.9 mA at ss_cold and 1.45 mA at tt with RP at 0.07 to 0.09 V |
+| the same, cross-coupled inverters gated by ON | no static current while ON is low; RP never switches at tt or ss_cold |
+| first inverter self-biased through 15 to 40 kohm, switched open while ON is low | centred on its own threshold, but its gain at 5.3 GHz is 1.2 at tt and 0.5 at ss_cold, where the inverter carries about 3 uA/um at its threshold; through 40 kohm and an NMOS switch, a gate clamped to VSS while ON is low is still 0.3 V below the threshold 2 ns after ON |
+| gated cross-coupled inverters at a quarter and a half of the chain's | they latch: RP or RN stays high for the whole window |
+| class-A first inverter (PMOS from a diode replica, NMOS gate held at the output through a resistor), then a self-biased second inverter | RP 14% at tt, no carrier at ss_cold |
+
 ## Next
 
-A split-bias first inverter with a taper of about 1.5 per stage to RP, and CML tails cut to meet the 6 pJ budget; then the duty at the three corners, the three codes and the 3-sigma offset. The converter's duty (design review DR12, DR18) stays open in `signoff/pending`.
+Every trial fails first at ss_cold, where an inverter at its threshold barely conducts, and each gain stage is limited by its own bandwidth at 5.3 GHz (resistor-loaded pairs at 2 x ITRIM reach about 1.3 each). A converter that works there needs either more current in its CML stages (about 3 x ITRIM in the last, as in the committed one) with a back end whose first inverter has a defined current and a defined output level, or a larger tap swing. The duty in mismatch also needs the tap's pair enlarged. The converter's duty (design review DR12, DR18) stays open in `signoff/pending`.
