@@ -50,6 +50,13 @@ After the ring's stages changed to steer their input tail while ON is low, the b
 
 The converter's input at code 64, with ON held high after settling: 0.128 V differential peak at 5.30 GHz at ss_cold and 0.195 V at 5.36 GHz at ff_hot. The held ring runs near 5.3 GHz at code 64, so each half-period is about 94 ps.
 
+On the whole macro (`signoff sim signoff/diegate.toml macro`, schematic), with the committed converter:
+
+| Corner | errors | keyed slots (280 to 400 ns) | ring periods per DIV period, codes 0 and 127 |
+|---|---|---|---|
+| ss_cold | 115 | no pulse in any of the six ON slots | 0 and 0 |
+| ff_hot | 6 | no carrier in any of the six ON slots (0.5 cycles each) | 64 and 64 |
+
 ## Offset against the input's slope
 
 For a sine of differential peak A, an input offset Vos moves the duty by asin(Vos / A) / pi. At ss_cold (A = 0.128 V) the 3-sigma offset of today's 6/0.15 pair, 22.7 mV from the kit's matching constant and its geometry factors (25 mV with margin), alone gives 43.7%. The duty stays above 47% only below about 12 mV, which an nfet_01v8 pair of 8/0.25 reaches (12.8 mV) at about twice the input capacitance.
