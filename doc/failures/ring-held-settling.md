@@ -18,8 +18,10 @@ Every ON edge disturbed the ring's bias, and the loop took 30 ns to recover:
 - The replica's sink on NTAIL rose with it. The replica load was close to its saturation current, so VREP fell from 1.29 V to 0.55 V and the amplifier pulled VBP down by 130 mV. VBP then recovered at the loop's slew rate over 30 ns, and the ring slowed with it.
 - The loads sat behind drain switches and had to be 36 um wide for ss_cold at code 127, so at tt VBP rested 0.1 V above the loads' threshold, where a small change in VBP is a large change in load current.
 
-## Fix
+## Trial: stages that steer their input tail
 
-The stages keep both tails conducting for as long as the bias runs. While ON is low the input tail is steered into OUTP alone by a freeze device (FREEZE = NAND(ON, ONI), which overlaps the tail switch at both edges), so OUTP sits low and OUTN high and the latch holds that state; at ON the tail moves to the input pair. The loads connect straight to the ring nodes, with no drain switch, so they are 6 um instead of 36 um and sit well above threshold. The taps, the clock buffer and the converter take their tail units from their own reference NBUFFER. With these changes a 3 ns window runs within 8 to 47 MHz of the settled held ring (design target 4 MHz), and the ring's early and settled frequencies agree within 17 MHz.
+A stage that keeps both tails conducting for as long as the bias runs was built and run. While ON is low the input tail is steered into OUTP alone by a freeze device (FREEZE = NAND(ON, ONI), which overlaps the tail switch at both edges), so OUTP sits low and OUTN high and the latch holds that state; at ON the tail moves to the input pair. The loads connect straight to the ring nodes, 6 um instead of 36 um, and the taps, clock buffer and converter take their tail units from a reference of their own. On the ring's bench this ring, held and settled, ran at 3923 to 5275 MHz at tt, 4217 to 5370 MHz at ss_cold and 3832 to 5138 MHz at ff_hot over the code range, with 4492.8 MHz at codes 28 to 62, and a 3 ns window ran within 24 to 52 MHz of the held ring. It ran at every crossing, and its replica loop had 71 to 84 degrees of phase margin.
 
-The cost is energy: the ring's two tails (30 units of ITRIM / 4, about 0.68 mA at tt and code 64) now flow for the whole PDB window, about 25 pJ per pulse with the 20 ns lead. The architecture's frozen state drew no current; this change of the plan has not been through a review of its own.
+It was not kept. Its nodes swing 0.2 to 0.45 V with no large first cycles, and the converter to CMOS then passed no carrier even at tt (the macro bench's keyed pulses all lost their carrier), where the drain-switched ring's pulses carry 8 or more cycles. Taking the converter's input from CP/CN, or from taps with poly loads and a 0.4 to 0.7 V swing, did not restore it. The cost in energy would also have been the ring's two tails for the whole PDB window, about 25 pJ per pulse at tt.
+
+The netlist keeps the drain-switched ring, whose held frequency drifts as described above, until a converter that works from a small swing exists.
