@@ -147,9 +147,10 @@ XFREFSINK FREFSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=
 * stability bench breaks the loop there.
 XAMPLIFIER VDD VSS ITRIM FREP FREF VBPDRIVE ring_swing_amplifier
 * Dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources.
-* 18 x 18 holds the loop's phase margin at 63 deg at ss_cold, code 127, ON low; 10 x 10
-* gave 49 deg there. It slows VBP's slew after PDB rises by about 1.6 times.
-XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+* 14 x 14 gives the loop 57 deg of phase margin at ss_cold, code 127, ON low (60 is the
+* design target, 10 x 10 gave 49). 18 x 18 gave 63 deg there, but the macro at tt then
+* counted 65 ring periods in one DIV period, as VBP followed each ON edge more slowly.
+XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 * wire loads, estimated
 CWIRENTAIL NTAIL VSS 10f
 CWIREVBP VBP VSS 10f
