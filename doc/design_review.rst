@@ -21,17 +21,19 @@ carries it.
        misses 4492.8 MHz there.
      - serious
      - Current-mode stages with an LVT pair, an LVT latch on its own tail and
-       replica-held PMOS loads, frozen by steering the input tail. The held
-       ring reaches 5232 MHz at ss_cold and code 127 (5.4 GHz goal); see the
-       failure note on the held ring's settling. *Open.*
+       replica-held PMOS loads behind drain switches. Once its swing loop has
+       settled the held ring reaches only 4436 MHz at ss_cold and code 127
+       (5.4 GHz goal), and it stops at ff 1.62 V 85 C; see the failure note on
+       the held ring's settling. *Open.*
      - ``make ring`` (ring bench, codes 0, 64 and 127 at three corners);
        the pulse bench at ss_cold.
    * - DR2
      - A 7-bit code cannot cover a device-limited corner spread at a fine LSB.
      - serious
-     - The replica loop sets the loads, so the frequency follows ITRIM. With
-       ON held high and the loop settled the fixed-code spread is 1.01 to
-       1.05 and 4492.8 MHz lies at codes 40 to 49 at the three corners.
+     - The replica loop sets the loads, so the frequency follows ITRIM
+       (1.38 to 1.45 over the code range, held and settled), but ITRIM itself
+       moves 3.6 times from ss_cold to ff_hot at a fixed code (ITRIM bench).
+       *Open.*
      - ``make ring``; the README's ring table.
    * - DR3
      - The bias cannot recharge the DAC's gates within the 20 ns PDB lead.
@@ -42,10 +44,10 @@ carries it.
    * - DR4
      - The centre-error budget left out terms.
      - serious
-     - Budget rebuilt with an LSB of 15 MHz. The held ring's LSB near
-       4492.8 MHz is 9.5 to 11.6 MHz (``make ring``), and a 3 ns window runs
-       21 to 54 MHz above the held ring, against the budget's 8 MHz
-       trim-to-pulse offset. *Open.*
+     - Budget rebuilt with an LSB of 15 MHz. The held ring's LSB is 7.5 to
+       9.9 MHz (``make ring``), and a 3 ns window runs 2 to 190 MHz away from
+       the settled held ring, against the budget's 8 MHz trim-to-pulse offset.
+       *Open.*
      - pulse bench, row centre_after_trim, with mismatch.
    * - DR5
      - Trimming in continuous mode trims a different circuit from the pulse.
@@ -97,11 +99,12 @@ carries it.
      - A ring with fixed loads does not follow its trim current.
      - serious
      - Replica loop on the loads' gate (VSW = 2/7 of VDD from poly units),
-       tails and loop from ITRIM. The held ring's frequency rises with the
-       code at every corner by 1.27 to 1.36 over the code range; the nodes
-       swing 0.19 to 0.45 V, below VSW. *Open* for 5.4 GHz at ss_cold.
-     - ``make ring`` at three corners; the replica loop's phase margin is not
-       built (row replica_stability pending).
+       drain switches, tails and loop from ITRIM. The held ring's frequency
+       rises with the code at every corner; the nodes swing 0.12 to 0.20 V,
+       well below VSW. The loop's phase margin is 57 to 73 deg (design target
+       60). *Open* for 5.4 GHz at ss_cold.
+     - ``make ring`` at three corners; stability bench, row
+       replica_stability.
    * - DR12
      - Inverters at a small-swing carrier drop cycles.
      - serious
@@ -119,21 +122,23 @@ carries it.
    * - DR14
      - The ON edge kicks the loads' gate bias.
      - serious
-     - Drain switches first, which still left NTAIL and the replica's drain
-       moving at every ON edge and the held ring 15 to 20% slower after 30 ns.
-       Now the loads never switch: both tails conduct whenever the bias runs,
-       ON steers the input tail, and the switched buffers have their own tail
-       reference. A 3 ns window runs 21 to 54 MHz above the held ring
-       (4 MHz target). *Open.*
+     - Drain switches between the loads and the ring nodes, the same closed
+       switch in the replica. The ON edge still moves NTAIL and the replica's
+       drain, and the held ring slows by 15 to 20% over 30 ns as the loop
+       recovers. Stages that steer their input tail instead held a 3 ns window
+       within 24 to 52 MHz of the held ring, but the converter then lost the
+       carrier at tt, so they are not kept (failure note on the held ring's
+       settling). *Open.*
      - ring bench (``freq_mhz`` against ``freq_pulsed_mhz``).
    * - DR15
      - The hysteresis condition ignored the loads' curve and the drains.
      - serious
      - A fixed-gate PMOS beside each load keeps the load linear at ff_hot.
-       Latch ratio 1.33 at ff_hot and code 0, 1.19 at ss_cold and code 127
-       (1.3 needed), from an AC current injection at balance; the DC
-       hysteresis sweep is not built. *Open.*
-     - ring bench at three corners; DC sweep pending.
+       The stage's hysteresis sweep gives a latch ratio of 1.31 at ff_hot and
+       code 0 but 1.22 at ss_cold and code 127 and 1.13 at ff_hot and code
+       127 (1.3 needed). *Open.*
+     - hysteresis bench (``signoff sim benches/blocks/blocks.toml
+       hysteresis``) at three corners.
    * - DR16
      - Holding NBIAS does not help the first PDB rise.
      - serious
@@ -163,12 +168,9 @@ carries it.
      - The frozen ring draws static current through the load on the clamped
        side, or loses its defined start.
      - serious
-     - The input tail is steered into OUTP while ON is low, so the frozen
-       state is held by the stage's own current (about 0.68 mA for the two
-       stages at tt and code 64, through the whole PDB window) and the latch.
-       FREEZE = NAND(ON, ONI) overlaps the tail switch at both edges. The
-       static current is the price of DR14's fix; this change of the plan has
-       not had a review of its own.
+     - Both loads are switched off by ONB, the OUTN clamps hold the other side
+       high, and ONI leads ONB so the first stage leaves the frozen state in
+       the right direction.
      - ring bench (``frozen_supply_ua``, ``first_edge_ps``); standby and
        energy benches.
    * - R2
@@ -176,10 +178,9 @@ carries it.
        code range spans at most 1.42 in current.
      - serious
      - The arithmetic holds for a ring whose frequency follows its current,
-       which the held ring does (1.27 to 1.36 over the code range, fixed-code
-       spread 1.01 to 1.05). The replica's fixed device is chosen to put
-       4492.8 MHz mid-range (codes 40 to 49) rather than 5.4 GHz at ss_cold
-       and code 127, which is missed (5232 MHz). *Open.*
+       which the held ring does. No code-127 target other than the plan's
+       5.4 GHz is adopted, and the held ring misses even 4492.8 MHz at code
+       127 at every corner. *Open.*
      - ``make ring``; the pulse bench at every corner.
    * - R3
      - IREF has no stated tolerance, and the trim range has almost none to
