@@ -31,7 +31,7 @@ carries it.
      - A 7-bit code cannot cover a device-limited corner spread at a fine LSB.
      - serious
      - The replica loop sets the loads, so the frequency follows ITRIM
-       (1.38 to 1.45 over the code range, held and settled), but ITRIM itself
+       (1.31 to 1.45 over the code range, held and settled), but ITRIM itself
        moves 3.6 times from ss_cold to ff_hot at a fixed code (ITRIM bench).
        *Open.*
      - ``make ring``; the README's ring table.
@@ -44,8 +44,8 @@ carries it.
    * - DR4
      - The centre-error budget left out terms.
      - serious
-     - Budget rebuilt with an LSB of 15 MHz. The held ring's LSB is 7.5 to
-       9.9 MHz (``make ring``), and a 3 ns window runs 2 to 190 MHz away from
+     - Budget rebuilt with an LSB of 15 MHz. The held ring's LSB is 8.3 to
+       9.7 MHz (``make ring``), and a 3 ns window runs 2 to 192 MHz away from
        the settled held ring, against the budget's 8 MHz trim-to-pulse offset.
        *Open.*
      - pulse bench, row centre_after_trim, with mismatch.
