@@ -55,15 +55,17 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 
 All figures below come from transistor-level schematics with junction areas and estimated wire loads; no block is drawn yet, so nothing here is from an extracted layout, and the model is not built. Each figure names the run that made it.
 
-The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp`, an ideal ITRIM sink at the currents of codes 0, 64 and 127, converter and prescaler inputs as capacitors, the kit's nominal resistors and capacitors), schematic. Each cell gives the frequency with ON held high, then the mean frequency inside a 3 ns ON window:
+The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp` through `signoff sim` at the sign-off corners, an ideal ITRIM sink at the currents of codes 0, 64 and 127, converter and prescaler inputs as capacitors), schematic. Each cell gives the frequency with ON held high once the swing loop has settled (50 to 60 ns after ON), then the mean frequency inside a 3 ns ON window:
 
 | Corner | Code 0 (75 uA) | Code 64 (91 uA) | Code 127 (107 uA) |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 4252 / 3739 MHz | 4815 / 4383 MHz | 5283 / 4888 MHz |
-| ss, 1.62 V, 0 C | 4250 / 3842 MHz | 4710 / 4352 MHz | 5165 / 4868 MHz |
-| ff, 1.98 V, 85 C | 3617 / 3209 MHz | 4500 MHz / no value | 5102 / 4592 MHz |
+| tt | 3060 / 3095 MHz | 3718 / 3752 MHz | 4234 / 4301 MHz |
+| ss_cold | 3376 / 3372 MHz | 3879 / 3881 MHz | 4436 / 4388 MHz |
+| ff_hot | 2747 / 2939 MHz | 3323 / 3425 MHz | 3982 / 4009 MHz |
 
-The frequency rises with the code at every corner, and the fixed-code spread with ON held high is 1.18 at code 0, 1.07 at code 64 and 1.04 at code 127. The 5.4 GHz goal at ss_cold and code 127 is missed (5165 MHz). A 3 ns window runs 300 to 510 MHz slower than ON held high, and at ff_hot and code 64 the window's crossings did not give a frequency, so the pulsed code for 4492.8 MHz at ff_hot is not shown to lie below 119. The nodes swing 0.19 to 0.30 V, well below the replica's VSW; the failure note on the ring's soft swing gives the analysis.
+The frequency rises with the code at every corner by 1.31 to 1.45 over the code range, with an LSB of 8.3 to 9.7 MHz and a fixed-code spread of 1.23 at code 0 and 1.11 at code 127. The held ring reaches 4492.8 MHz at no corner, even at code 127, and it stops at ff 1.62 V 85 C (`doc/crossings.md`). Read 3 to 10 ns after ON, as earlier tables were, it runs 5 to 18% faster, because the replica loop takes about 30 ns to recover from the ON edge; the failure note on the held ring's settling gives the cause and a stage that cured it but lost the converter's carrier. The nodes swing 0.12 to 0.20 V against the replica's VSW.
+
+The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is 67.4 deg at tt, 56.7 deg at ss_cold and 73.4 deg at ff_hot. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
 The whole macro on transistors at tt, schematic (`signoff sim signoff/diegate.toml macro --corner tt`, 2026-12-23):
 
@@ -103,14 +105,15 @@ On a fresh machine these two commands do all the set-up, the first installing th
 
 | Command | What it does |
 |---|---|
-| `make pulse CORNER=ss TEMP=0 CODE=74` | runs the pulse bench on the whole macro and writes one 3 ns pulse per DATA value to `build/pulse/pulse.raw`; without CODE it runs the trim search on transistors first |
+| `make pulse CORNER=ss TEMP=0 CODE=74` | runs the pulse bench on the whole macro and writes one 3 ns pulse per DATA value to `build/pulse/spec/pulse/*/pulse.raw`; without CODE it runs the trim search on transistors first |
 | `make spectrum` | prints the -10 dB bandwidth, the first sidelobe and the BPSK phase error of that record |
 | `make test` | runs the pytest suite |
 | `make signoff` | `signoff run signoff/diegate.toml` |
 | `make ring` | the ring's frequency at codes 0, 64 and 127 at the three corners |
+| `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` | a block's own bench (ring, prescaler, driver, trimdac, itrim, hysteresis, modes) at a sign-off corner or one of the crossings of `doc/crossings.md`; CI does not run these |
 | `make trim`, `make layout`, `make extract`, `make model-check` | not built yet; they stop with a message |
 
-CORNER is the process (tt, ss or ff) and sets the supply to 1.8, 1.62 or 1.98 V unless VDD is given.
+CORNER is the process (tt, ss or ff). `make pulse` runs through `signoff sim` at that process's sign-off corner (tt, ss_cold or ff_hot), with its resistors and capacitors, at the corner's supply and temperature unless VDD or TEMP is given, so a user's figures come from the same models as the sign-off.
 
 ## Documents
 
