@@ -18,6 +18,6 @@ Causes and what was kept:
 
 Phase margin of the loop, read on a bench that carried its own copy of the bias opened at the pull-up gates: 62 degrees at tt and ss_cold, 58 at ff_hot, crossover 28 to 30 MHz; with 8 pull-up fingers it was 43 degrees at ff_hot. That copy had drifted from the block (a gain of 40 and an 80 uA pull-down against the block's 25 and 33 uA), so the bench was dropped and the margin of the loop as drawn is not shown; `signoff/pending` lists it.
 
-Not fixed: start-up is slower than the limit. On the bias bench (`signoff sim signoff/diegate.toml bias`, schematic) settle_ns reads 54.7 / 50.7 ns at tt (codes 0 / 127), 64.1 / 65.1 at ss_cold and 44.9 / 44.3 at ff_hot; the previous bias read 32.9 / 17.2 at tt. The block bench (`signoff sim benches/blocks/blocks.toml settle`, tt, code 127) has ITRIM within 0.2% after 43.8 ns. In the first 5 ns the pin is still high and PGATE low, so every copy is overdriven: ITRIM peaks at 630 uA, NCAS overshoots to about 1.65 V and decays with its diode's 10 ns time constant, and NBIAS rises at the loop's slew (25 x 8.9 uA into 4.9 pF, 45 mV/ns). ITRIM follows NCAS by about -0.06% per mV during that decay. The overdrive also costs energy: an NCAS branch of 22 uA instead of 11 cut settle_ns by 5 ns at tt and 7 at ss_cold, but raised the energy bench from 127.3 to 138.9 pJ, so it was not kept.
+Not fixed: start-up is slower than the limit. On the bias bench (`signoff sim signoff/diegate.toml bias`, schematic, with the steered-tail ring of the trial in the note on the held ring's settling) settle_ns reads 54.7 / 50.7 ns at tt (codes 0 / 127), 64.1 / 65.1 at ss_cold and 44.9 / 44.3 at ff_hot; the previous bias read 32.9 / 17.2 at tt. The block bench (`signoff sim benches/blocks/blocks.toml settle`, tt, code 127) has ITRIM within 0.2% after 43.8 ns. In the first 5 ns the pin is still high and PGATE low, so every copy is overdriven: ITRIM peaks at 630 uA, NCAS overshoots to about 1.65 V and decays with its diode's 10 ns time constant, and NBIAS rises at the loop's slew (25 x 8.9 uA into 4.9 pF, 45 mV/ns). ITRIM follows NCAS by about -0.06% per mV during that decay. The overdrive also costs energy: an NCAS branch of 22 uA instead of 11 cut settle_ns by 5 ns at tt and 7 at ss_cold, but raised the energy bench from 127.3 to 138.9 pJ, so it was not kept.
 
-With ITRIM stepped ideally (a cascoded ideal sink, scratch copy of the bias bench), the core alone reads 26.5 / 23.2 ns at tt, 46.6 / 45.5 at ss_cold and 36.5 / 22.8 at ff_hot, so the ring's references limit the row as well. A fast, accurate NBIAS from 0 V within 20 ns needs a unit that is faster by itself (higher unit current divided down, or thermometer segments for the upper bits so that the units can be shorter), or NBIAS held through power-down.
+With ITRIM stepped ideally (a cascoded ideal sink, scratch copy of the bias bench), the core with that ring alone reads 26.5 / 23.2 ns at tt, 46.6 / 45.5 at ss_cold and 36.5 / 22.8 at ff_hot, so the ring's references limit the row as well. A fast, accurate NBIAS from 0 V within 20 ns needs a unit that is faster by itself (higher unit current divided down, or thermometer segments for the upper bits so that the units can be shorter), or NBIAS held through power-down.
