@@ -54,8 +54,8 @@ XBD6 D6IN 0 0 LOGIC LOGIC D6 sky130_fd_sc_hd__buf_2
 
 * bias, trim DAC and core, wired as in the macro top
 * driver and prescaler left out to keep the run short: neither loads NBIAS, NCAS, ITRIM or VDDCORE
-XBIAS VDD VSS IREF PDB NBIAS NBASE NCAS NSCL bias
-XTRIMDAC VDD VSS NBIAS NBASE NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
+XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
+XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 XCORE VDDCORE VSS ITRIM ON INV SP SN CP CN core
 
 * supply branches, power-down headers and decoupling, as in the macro top

@@ -54,8 +54,8 @@ XBONI ONIN 0 0 LOGIC LOGIC ONI sky130_fd_sc_hd__buf_2
 XBONB ONBIN 0 0 LOGIC LOGIC ONB sky130_fd_sc_hd__buf_2
 
 * bias, trim DAC, headers and core supply branch, wired as in the macro top
-XBIAS VDD VSS IREF PDB NBIAS NBASE NCAS NSCL bias
-XTRIMDAC VDD VSS NBIAS NBASE NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
+XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
+XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 RWIRECORE VDD VDDCOREIN 0.3
 RWIREDRIVER VDD VDDDRIVERIN 0.3
 XHEADERS VDD VSS PDB VDDCOREIN VDDDRIVERIN VDDCORE VDDDRIVER headers

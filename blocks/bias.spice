@@ -1,183 +1,47 @@
-* bias: IREF into matched NMOS and PMOS cascode mirrors; base gate, unit gate loop, cascode and SCL biases
+* bias: NMOS cascode bias from IREF for trimdac, with the SCL tail bias
 
-.subckt bias VDD VSS IREF PDB NBIAS NBASE NCAS NSCL
+.subckt bias VDD VSS IREF PDB NBIAS NCAS NSCL
 
 * power-down control
-xpdb_inv_p pdb_n PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdb_inv_n pdb_n PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdb_inv_p pdb_n PDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xpdb_inv_n pdb_n PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input diode at the pin, low-voltage cascoded on NCAS like every copy below, so all
-* mirror devices sit at one drain voltage and the ratios hold at every corner and supply.
-* In power-down the pin is pulled to VDD; at power-up it discharges once NCAS is up.
+* input diode
+* In power-down the pin is pulled to VDD rather than to VSS. At power-up it discharges
+* through the diode from above, far quicker than 10 uA could charge the pin capacitance.
 xiref_pullup IREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xin0 ref_mid IREF ref_source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ weak inversion, fast pin
-xin_cascode0 IREF NCAS ref_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin1 ref_mid IREF ref_source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_cascode1 IREF NCAS ref_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_switch ref_source PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.74 ps=13.74  $ common to every copy
+xin IREF IREF in_source VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ weak inversion, small pin load
+xin_switch in_source PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmirror pgate IREF mirror_source VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45  $ 1 x IREF
+xmirror_switch mirror_source PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 
-* 1 x IREF into the PMOS diode
-xcopy0 copy_mid IREF ref_source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopy_cascode0 pgate NCAS copy_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopy1 copy_mid IREF ref_source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopy_cascode1 pgate NCAS copy_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PCAS sink, 5 uA
-xpcas_sink pcas IREF ref_source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS mirror
+* Every PMOS source sits on one switched rail, so the switch drop is common to all ratios.
+* In power-down PGATE is held at VSS, not VDD. At power-up it charges from below through
+* the diode, far quicker than 10 uA could discharge the PMOS gates.
+xrail_switch vdd_mirror pdb_n VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9  $ long L for standby leakage
+xpgate_clamp pgate pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdiode pgate pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ short L keeps PGATE fast
 
-* PMOS mirror on a switched rail, low-voltage cascode, 2 uA a finger
-* In power-down PGATE and PCAS are held at VSS: at power-up every copy starts fully on and
-* charges its load from below, and the diodes pull PGATE and PCAS up within a nanosecond.
-xrail_switch vdd_mirror pdb_n VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=50.22 ps=50.22  $ drop common to all ratios
-xpgate_clamp pgate pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpcas_clamp pcas pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpcas_diode pcas pcas vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one Vsg plus about 0.3 V
-* 10 uA, PMOS diode, 5 fingers
-xpdiode0 pdiode_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode_cascode0 pgate pcas pdiode_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode1 pdiode_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode_cascode1 pgate pcas pdiode_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode2 pdiode_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode_cascode2 pgate pcas pdiode_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode3 pdiode_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode_cascode3 pgate pcas pdiode_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode4 pdiode_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode_cascode4 pgate pcas pdiode_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* base diode, 9 fingers
-xpbase0 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode0 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase1 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode1 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase2 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode2 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase3 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode3 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase4 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode4 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase5 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode5 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase6 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode6 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase7 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode7 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase8 pbase_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbase_cascode8 NBASE pcas pbase_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit reference and its sense bias, 4 fingers
-xpunit0 punit_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpunit_cascode0 unit_sense pcas punit_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpunit1 punit_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpunit_cascode1 unit_sense pcas punit_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpunit2 punit_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpunit_cascode2 unit_sense pcas punit_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpunit3 punit_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpunit_cascode3 unit_sense pcas punit_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* NCAS diode, 5 fingers
-xpncas0 pncas_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas_cascode0 NCAS pcas pncas_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas1 pncas_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas_cascode1 NCAS pcas pncas_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas2 pncas_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas_cascode2 NCAS pcas pncas_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas3 pncas_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas_cascode3 NCAS pcas pncas_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas4 pncas_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpncas_cascode4 NCAS pcas pncas_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* NSCL diode, 3 fingers
-xpnscl0 pnscl_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnscl_cascode0 NSCL pcas pnscl_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnscl1 pnscl_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnscl_cascode1 NSCL pcas pnscl_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnscl2 pnscl_mid pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpnscl_cascode2 NSCL pcas pnscl_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NBIAS diode, 80 x IREF
+* 80 x rather than 20 x: NBIAS carries 4.8 pF of matched DAC gates besides this diode,
+* and only this current settles it to 0.2% within 20 ns.
+xpnbias NBIAS pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=136 l=0.15 nf=32 ad=20.34 as=20.34 pd=149.8 ps=149.8  $ 80 x pdiode
+xnbias NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=207 l=2 nf=36 ad=30.85 as=30.85 pd=223.5 ps=223.5  $ same L as the DAC base
+xnbias_clamp NBIAS pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* base gate: low-voltage cascode diode, 5 uA a finger, the base's own geometry
-xbase_diode0 base_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_diode_cascode0 NBASE NCAS base_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_diode1 base_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_diode_cascode1 NBASE NCAS base_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_diode2 base_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_diode_cascode2 NBASE NCAS base_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_diode3 base_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_diode_cascode3 NBASE NCAS base_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbase_clamp NBASE pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* NCAS diode, 10 x IREF
+xpncas NCAS pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=4 ad=3.081 as=3.081 pd=22.7 ps=22.7
+xncas NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07  $ unit tail near 0.33 V
+xncas_clamp NCAS pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode bias
-xncas NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.5 V above the cascodes' Vgs
-xncas_clamp NCAS pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* NCAS start-up charger. Every mirror, the input diode's included, is cascoded on NCAS, so
-* nothing flows until NCAS is up: while NCAS is below the detector's threshold the follower
-* charges it from the rail. The detector draws no current once NCAS is up.
-xncas_detect_p ncas_low NCAS vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncas_detect_n ncas_low NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xncas_low_clamp ncas_low pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xncas_charge vdd_mirror ncas_low NCAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* SCL tail bias, the tail's unit at a quarter of its width
+* NSCL diode, SCL tail replica at a quarter of its width
+xpnscl NSCL pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xnscl NSCL NSCL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnscl_clamp NSCL pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* unit gate loop
-* NBIAS carries the 127 unit gates of the DAC (about 5 pF); a diode of their length would take
-* 25 ns. UNIT_SENSE is fed 8.9 uA; the reference units take about 7.6 uA of it and the sense
-* diode the rest. The sense diode's current, amplified 25 times, pulls NBIAS up against a fixed
-* 33 uA pull-down. The references are L=4, not the units' L=16: an L=16 reference's channel
-* charge lifts its tail while NBIAS moves, and the loop then overshoots by hundreds of mV. At
-* the units' current density L=4 carries 0.91 to 0.97 of L=16 over the corners.
-xunit_ref0 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the unit's width at a quarter of its length, four units' current
-xunit_ref1 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit_ref2 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit_ref3 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit_ref4 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit_ref5 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit_ref6 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit_ref7 unit_ref_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit_ref_cascode unit_sense NCAS unit_ref_tail VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.5 nf=4 ad=2.436 as=2.436 pd=19.7 ps=19.7  $ as the DAC's cascodes
-xsense_diode unit_sense unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1.3 uA, keeps UNIT_SENSE fast
-xsense_copy0 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy1 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy2 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy3 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy4 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy5 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy6 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy7 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy8 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy9 sense_copy_mid unit_sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_copy_cascode pull_up_gate NCAS sense_copy_mid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.175 as=2.175 pd=16.74 ps=16.74  $ holds the copies near the diode's drain voltage
-xunit_sense_clamp unit_sense pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpull_up_diode0 pull_up_mid pull_up_gate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_diode_cascode0 pull_up_gate pcas pull_up_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_diode1 pull_up_mid pull_up_gate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_diode_cascode1 pull_up_gate pcas pull_up_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up0 pull_up_out_mid pull_up_gate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_cascode0 NBIAS pcas pull_up_out_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up1 pull_up_out_mid pull_up_gate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_cascode1 NBIAS pcas pull_up_out_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up2 pull_up_out_mid pull_up_gate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_cascode2 NBIAS pcas pull_up_out_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up3 pull_up_out_mid pull_up_gate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_cascode3 NBIAS pcas pull_up_out_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up4 pull_up_out_mid pull_up_gate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_cascode4 NBIAS pcas pull_up_out_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_up_clamp pull_up_gate pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pull-down, 33 uA, on the base's gate
-xpull_down0 pull_down_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down_cascode0 NBIAS NCAS pull_down_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down1 pull_down_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down_cascode1 NBIAS NCAS pull_down_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down2 pull_down_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down_cascode2 NBIAS NCAS pull_down_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down3 pull_down_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down_cascode3 NBIAS NCAS pull_down_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down4 pull_down_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down_cascode4 NBIAS NCAS pull_down_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down5 pull_down_mid NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull_down_cascode5 NBIAS NCAS pull_down_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbias_clamp NBIAS pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * wire load estimates
 cwire_nbias NBIAS VSS 20f
-cwire_nbase NBASE VSS 20f
 cwire_ncas NCAS VSS 20f
 cwire_pgate pgate VSS 10f
 .ends bias

@@ -7,8 +7,8 @@
 .include headers.spice
 
 .subckt diegate VDD VSS IREF PDB ON DRV INV PEN D0 D1 D2 D3 D4 D5 D6 OUTP OUTN DIV
-XBIAS VDD VSS IREF PDB NBIAS NBASE NCAS NSCL bias
-XTRIMDAC VDD VSS NBIAS NBASE NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
+XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
+XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 XCORE VDDCORE VSS ITRIM ON INV SP SN CP CN core
 XDRIVER VDDDRIVER VSS SP SN DRV PDB OUTP OUTN driver
 XPRESCALER VDD VSS CP CN PEN NSCL DIV prescaler

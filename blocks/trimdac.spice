@@ -14,39 +14,13 @@ xbufp SEL SELB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xbufn SEL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends trimdac_driver
 
-.subckt trimdac VDD VSS NBIAS NBASE NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM
+.subckt trimdac VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM
 
-* base current, 300 LSB: 15 fingers of the bias's base diode geometry, 5 uA each
-xbase0 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode0 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase1 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode1 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase2 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode2 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase3 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode3 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase4 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode4 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase5 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode5 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase6 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode6 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase7 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode7 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase8 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode8 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase9 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode9 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase10 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode10 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase11 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode11 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase12 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode12 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase13 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode13 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase14 base_tail NBASE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase_cascode14 ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* base current, about 290 LSB
+* The base is scaled from the bias diode (same L), not from the unit cells: it sets only
+* the absolute frequency, and a short L keeps its gate off the settling-critical NBIAS load.
+xbase base_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=2 nf=3 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ 73 uA at tt
+xbase_cascode ITRIM NCAS base_tail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=9.425 as=9.425 pd=68.77 ps=68.77  $ low Vgs, keeps the base tail near 0.3 V
 
 * bit drivers
 xdriver0 VDD VSS D0 sel0 selb0 trimdac_driver
@@ -231,7 +205,7 @@ xhold6 tail6 hold VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=8 ad=4.3848 
 * tail floating this pumps it far above NCAS, and 0.25 uA then takes tens of ns to pull
 * it back, so the tails are held at VSS until NBIAS is up.
 xhold_r PDB hold_delay VSS sky130_fd_pr__res_high_po_0p35 l=20
-xhold_c hold_delay VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xhold_c hold_delay VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xhold_reset hold_delay pd_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_inv_p hold hold_delay VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_inv_n hold hold_delay VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -246,5 +220,4 @@ xclamp_ncas NCAS pd_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 cwire_nbias NBIAS VSS 20f
 cwire_ncas NCAS VSS 20f
 cwire_itrim ITRIM VSS 20f
-cwire_nbase NBASE VSS 20f
 .ends trimdac

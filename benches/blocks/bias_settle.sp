@@ -1,5 +1,6 @@
 * bias and trimdac: ITRIM settling after PDB rises, standby current
-* Run through signoff sim (benches/blocks/blocks.toml, bench settle), which sets the corner.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .param vdd=1.8
 .param code=127
 .include ../../blocks/bias.spice
@@ -22,12 +23,12 @@ vblocks vdd vdd_blocks 0
 vring vdd ring_source 0
 
 * logic drivers, one kit inverter each
-.subckt logic_driver in out vdd vss
+.subckt driver in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 vpdb_in pdb_in 0 pwl(0 {vdd} {tpdb} {vdd} {tpdb+100p} 0)
-xpdb_driver pdb_in PDB vdd vss logic_driver
+xpdb_driver pdb_in PDB vdd vss driver
 vd0_in d0_in 0 {(1-bit0)*vdd}
 vd1_in d1_in 0 {(1-bit1)*vdd}
 vd2_in d2_in 0 {(1-bit2)*vdd}
@@ -35,13 +36,13 @@ vd3_in d3_in 0 {(1-bit3)*vdd}
 vd4_in d4_in 0 {(1-bit4)*vdd}
 vd5_in d5_in 0 {(1-bit5)*vdd}
 vd6_in d6_in 0 {(1-bit6)*vdd}
-xd0 d0_in D0 vdd vss logic_driver
-xd1 d1_in D1 vdd vss logic_driver
-xd2 d2_in D2 vdd vss logic_driver
-xd3 d3_in D3 vdd vss logic_driver
-xd4 d4_in D4 vdd vss logic_driver
-xd5 d5_in D5 vdd vss logic_driver
-xd6 d6_in D6 vdd vss logic_driver
+xd0 d0_in D0 vdd vss driver
+xd1 d1_in D1 vdd vss driver
+xd2 d2_in D2 vdd vss driver
+xd3 d3_in D3 vdd vss driver
+xd4 d4_in D4 vdd vss driver
+xd5 d5_in D5 vdd vss driver
+xd6 d6_in D6 vdd vss driver
 
 * microcontroller reference, enabled with PDB
 iref vdd_source IREF pwl(0 0 {tpdb} 0 {tpdb+100p} 10u)
@@ -49,8 +50,8 @@ rref vdd_source IREF 1meg
 cpin IREF 0 300f
 
 * device under test
-xbias vdd_blocks vss IREF PDB NBIAS NBASE NCAS NSCL bias
-xtrimdac vdd_blocks vss NBIAS NBASE NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
+xbias vdd_blocks vss IREF PDB NBIAS NCAS NSCL bias
+xtrimdac vdd_blocks vss NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 
 * ring input diode as the load
 xring_input ITRIM ITRIM ring_source vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=19.45 ps=19.45
@@ -70,15 +71,9 @@ meas tran ifinal avg i(vring) from=295n to=305n
 meas tran itail find i(vtail) at=300n
 meas tran qwindow integ i(vblocks) from=100n to=125n
 let err = abs(i(vring)/ifinal - 1)*100
-let tlast = 0
-let t05 = 0
 meas tran tlast when err=0.2 cross=last
-meas tran t05 when err=0.05 cross=last
-meas tran e10 find err at=110.05n
 meas tran e20 find err at=120.05n
 let settle_ns = (tlast - tpdb)*1e9
-let settle_005_ns = (t05 - tpdb)*1e9
-let error_at_10ns_pct = e10
 let error_at_20ns_pct = e20
 let itrim_ua = ifinal*1e6
 let standby_ua = istandby*1e6
@@ -86,8 +81,6 @@ meas tran supply find v(vdd_source) at=300n
 let window_pj = qwindow*supply*1e12
 let nscl_tail_ua = -itail*1e6
 echo settle_ns = $&settle_ns
-echo settle_005_ns = $&settle_005_ns
-echo error_at_10ns_pct = $&error_at_10ns_pct
 echo error_at_20ns_pct = $&error_at_20ns_pct
 echo itrim_ua = $&itrim_ua
 echo standby_ua = $&standby_ua

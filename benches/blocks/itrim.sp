@@ -37,8 +37,8 @@ XBD4 D4IN 0 0 LOGIC LOGIC D4 sky130_fd_sc_hd__buf_2
 XBD5 D5IN 0 0 LOGIC LOGIC D5 sky130_fd_sc_hd__buf_2
 XBD6 D6IN 0 0 LOGIC LOGIC D6 sky130_fd_sc_hd__buf_2
 
-XBIAS VDD VSS IREF PDB NBIAS NBASE NCAS NSCL bias
-XTRIMDAC VDD VSS NBIAS NBASE NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
+XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
+XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 * the ring's reference diode, as in ring_bias, read through a 0 V source
 VREADITRIM VDD REFSOURCE 0
 XREF ITRIM ITRIM REFSOURCE VDD sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=32 ad=13.92 as=14.79 pd=9.28 ps=17.02
