@@ -117,8 +117,13 @@ carries it.
    * - DR13
      - The DAC's matched gates made the bias the largest energy term.
      - serious
-     - Not changed yet. *Open.*
-     - energy bench; bias bench (pending).
+     - Not changed in the netlist, whose ITRIM moves from 38 to 138 uA at
+       code 0 between ss_cold and ff_hot (ITRIM bench). A bias of matched
+       cascoded mirrors held ITRIM within -2.6 and +3.3% and the energy at
+       127.3 pJ, but settled in 44 to 65 ns and cost the macro its prescaler
+       count at tt; see the failure note on ITRIM's spread. *Open.*
+     - energy bench; ITRIM bench (``signoff sim benches/blocks/blocks.toml
+       itrim``); bias bench (row bias_startup).
    * - DR14
      - The ON edge kicks the loads' gate bias.
      - serious
@@ -142,8 +147,11 @@ carries it.
    * - DR16
      - Holding NBIAS does not help the first PDB rise.
      - serious
-     - Not changed yet. *Open.*
-     - bias bench from NBIAS at 0 V (pending).
+     - The bias bench starts from every node at 0 V and feeds the core through
+       the power-down headers, as the macro does. No hold is added; the DAC
+       units stay at 0.42/16 for their DNL (0.42 LSB at 3 sigma, kit mismatch
+       model), which needs about 4 pF on NBIAS, not 2. *Open.*
+     - bias bench from every node at 0 V (row bias_startup).
    * - DR17
      - A full-size replica burns through the whole PDB window.
      - moderate

@@ -12,12 +12,12 @@ rvss vss 0 0.5
 vring vdd ring_source 0
 
 * logic drivers, one kit inverter each
-.subckt driver in out vdd vss
+.subckt logic_driver in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 vpdb_in pdb_in 0 0
-xpdb_driver pdb_in PDB vdd vss driver
+xpdb_driver pdb_in PDB vdd vss logic_driver
 vd0_in d0_in 0 {vdd}
 vd1_in d1_in 0 {vdd}
 vd2_in d2_in 0 {vdd}
@@ -25,13 +25,13 @@ vd3_in d3_in 0 {vdd}
 vd4_in d4_in 0 {vdd}
 vd5_in d5_in 0 {vdd}
 vd6_in d6_in 0 {vdd}
-xd0 d0_in D0 vdd vss driver
-xd1 d1_in D1 vdd vss driver
-xd2 d2_in D2 vdd vss driver
-xd3 d3_in D3 vdd vss driver
-xd4 d4_in D4 vdd vss driver
-xd5 d5_in D5 vdd vss driver
-xd6 d6_in D6 vdd vss driver
+xd0 d0_in D0 vdd vss logic_driver
+xd1 d1_in D1 vdd vss logic_driver
+xd2 d2_in D2 vdd vss logic_driver
+xd3 d3_in D3 vdd vss logic_driver
+xd4 d4_in D4 vdd vss logic_driver
+xd5 d5_in D5 vdd vss logic_driver
+xd6 d6_in D6 vdd vss logic_driver
 
 * microcontroller reference
 iref vdd_source IREF 10u
