@@ -14,7 +14,8 @@ RVSS VSS 0 0.5
 * the microcontroller's logic supply, apart from the macro's
 VLOGIC LOGIC 0 {vdd}
 
-* Trim mode (mode 0): PDB, PEN and IREF on from the start, ON high from 1 ns, DRV low.
+* Trim mode (mode 0): PDB and IREF on from the start, PEN from 0.5 ns, ON high from 1 ns,
+* DRV low.
 * The trim logic holds PDB high for microseconds and waits 1.6 us after every code
 * change, so each trial starts from the bias's operating point rather than from a cold
 * PDB edge.
@@ -25,7 +26,9 @@ VPDBIN PDBIN 0 PWL(0 {vdd*(1-mode)} 1n {vdd*(1-mode)} 1.1n {vdd} 26n {vdd} 26.1n
 VONIN ONIN 0 PWL(0 0 1n 0 1.1n {vdd*(1-mode)} 21n {vdd*(1-mode)} 21.1n {vdd} 24n {vdd} 24.1n {vdd*(1-mode)}
 + 51n {vdd*(1-mode)} 51.1n {vdd} 54n {vdd} 54.1n {vdd*(1-mode)})
 VDRVIN DRVIN 0 PWL(0 0 21n 0 21.1n {vdd*mode} 24n {vdd*mode} 24.1n 0 51n 0 51.1n {vdd*mode} 54n {vdd*mode} 54.1n 0)
-VPENIN PENIN 0 {vdd*(1-mode)}
+* PEN rises after the operating point, so that the SCL divider is clamped while ngspice
+* solves it: with PEN high from the start one mismatch sample found no operating point.
+VPENIN PENIN 0 PWL(0 0 0.5n 0 0.6n {vdd*(1-mode)})
 VINVIN INVIN 0 PWL(0 0 40n 0 40.1n {vdd*mode})
 IREF VDD IREF PWL(0 {10u*(1-mode)} 1n {10u*(1-mode)} 1.1n 10u 26n 10u 26.1n {10u*(1-mode)}
 + 31n {10u*(1-mode)} 31.1n 10u 56n 10u 56.1n {10u*(1-mode)})
