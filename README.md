@@ -67,30 +67,23 @@ The frequency rises with the code at every corner by 1.31 to 1.45 over the code 
 
 The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is 67.4 deg at tt, 56.7 deg at ss_cold and 73.4 deg at ff_hot. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
-The whole macro on transistors at tt, schematic (`signoff sim signoff/diegate.toml macro --corner tt`, 2026-12-23):
-
-| Figure | Value |
-|---|---|
-| ring periods per DIV period, code 0 and code 127 | 64 and 64 (counted from 78 ns after trim mode starts) |
-| keyed pulses, BPSK 1 0 1 1 and OOK 1 0 1 | all six present, each with 8 to 8.5 carrier cycles at the antenna, polarities right, no pulse in the empty slot |
-| ON at the pin to the first antenna half-cycle above 50 mV | 0.98 ns |
-| differential peak | 431 mV |
-| idle antenna in trim mode | 66 mV peak to peak |
-
 The CI sign-off run (`.ci/run` on a clean clone, 2026-12-23, schematic) gives:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| function errors | 0 | 8 | 14 | macro |
-| trim search, nominal | code 90, 4361.8 MHz | code 127, 3232.9 MHz | code 0, 7000.8 MHz | pulse |
-| differential peak | 435 mV | 0 mV | 508 mV | pulse |
-| envelope rise90 | 1.50 ns | 1.33 ns | 1.46 ns | pulse |
-| first sidelobe | -11.8 dBc | -3.2 dBc | -10.6 dBc | pulse |
-| standby power | 0.023 uW | 0.022 uW | 0.67 uW | standby |
-| bias settling, code 0 | 91 ns | 157 ns | no ring cycles | bias |
-| energy per pulse | 142.4 pJ | | | energy |
+| function errors | 0 | 12 | 15 | macro |
+| ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 2 | 44 and 56 | macro |
+| trim search, nominal | code 127, 4483.3 MHz | code 127, no frequency | code 0, 5563.5 MHz | pulse |
+| pulse's spectral peak | 2049 MHz | none | 2444 MHz | pulse |
+| differential peak | 434 mV | 0 mV | 508 mV | pulse |
+| envelope rise90 | 1.33 ns | 1.33 ns | 1.47 ns | pulse |
+| first sidelobe | -8.4 dBc | -0.3 dBc | -9.6 dBc | pulse |
+| replica loop phase margin | 67.4 deg | 56.7 deg | 73.4 deg | stability |
+| bias settling, code 0 / 127 | 103 / 66 ns | 201 / 156 ns | no ring cycles at code 0 | bias |
+| standby power | 0.025 uW | 0.023 uW | 1.43 uW | standby |
+| energy per pulse | 141.6 pJ | | | energy |
 
-So `function_typical` and `standby_power` are met on the schematic, and both planted faults are caught. The carrier does not reach the antenna at ss_cold (the failure note on the converter), the trimmed pulse misses its centre (its spectral peak reads 1939 MHz at tt, and the bias settles 91 ns after PDB rises against the pulse's 20 ns lead), and the energy and start-up rows are not closed; `signoff/pending` lists every row that is not met, with its best figure and the reason.
+So `function_typical`, `standby_power` and `replica_stability` are met on the schematic, and both planted faults are caught. ITRIM moves 3.6 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`: 67.2 and 97.6 uA at codes 0 and 127 at tt, 38.0 and 54.4 at ss_cold, 137.8 and 203.2 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot; no carrier reaches the antenna at ss_cold, where neither the converter nor the swap's gates pass it; and the pulses, 20 ns after PDB, start before the bias has settled. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 
@@ -118,4 +111,5 @@ CORNER is the process (tt, ss or ff). `make pulse` runs through `signoff sim` at
 ## Documents
 
 - `doc/design_review.rst`: the review's findings and the test or run that covers each.
+- `doc/crossings.md`: each block's shortest bench at the crossings of the specification's ranges, and the mode changes.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
