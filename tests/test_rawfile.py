@@ -43,7 +43,18 @@ def test_reads_ngspice_output(tmp_path):
         assert record.peak_diff_mv == pytest.approx(300.0, abs=0.5)
 
 
-# records that must be refused, written by tests/cases/write_damaged.py
+# records that must be refused, defined in tests/cases/write_damaged.py and written here,
+# since no raw file is committed
+
+sys.path.insert(0, str(CASES))
+from write_damaged import RECORDS  # noqa: E402
+
+
+def damaged(tmp_path, name):
+    path = tmp_path / name
+    path.write_bytes(RECORDS[name]())
+    return path
+
 
 DAMAGED = [
     ("garbled.raw", "not an ngspice raw file"),
@@ -58,24 +69,18 @@ DAMAGED = [
 
 
 @pytest.mark.parametrize("name, message", DAMAGED, ids=[case[0] for case in DAMAGED])
-def test_damaged_file_is_refused(name, message):
+def test_damaged_file_is_refused(tmp_path, name, message):
     with pytest.raises(MeasureError, match=message):
-        measure_record(CASES / "damaged" / name, [1, 0])
+        measure_record(damaged(tmp_path, name), [1, 0])
 
 
 @pytest.mark.parametrize("name, vector", [("no_on.raw", "v(on)"), ("no_outp.raw", "v(outp)"), ("no_outn.raw", "v(outn)")])
-def test_missing_vector_is_refused(name, vector):
+def test_missing_vector_is_refused(tmp_path, name, vector):
     with pytest.raises(MeasureError, match=rf"no vector {vector.replace('(', '.').replace(')', '.')}"):
-        measure_record(CASES / "damaged" / name, [1, 0])
+        measure_record(damaged(tmp_path, name), [1, 0])
 
 
 def test_missing_file_is_refused(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         measure_record(tmp_path / "absent.raw", [1, 0])
 
-
-def test_damaged_records_match_their_generator():
-    sys.path.insert(0, str(CASES))
-    from write_damaged import RECORDS
-    for name, make in RECORDS.items():
-        assert (CASES / "damaged" / name).read_bytes() == make(), name

@@ -1,16 +1,11 @@
-"""Writes the damaged raw records in damaged/, which the reader must refuse.
+"""Damaged raw records, which the reader must refuse; tests/test_rawfile.py writes them.
 
-Run from this folder: python3 write_damaged.py. Each record starts from one small
-intact record of a gated cosine, written in ngspice's raw format.
+Each record starts from one small intact record of a gated cosine in ngspice's raw format.
 """
-
-import pathlib
 
 import numpy as np
 
-HERE = pathlib.Path(__file__).resolve().parent
-OUT = HERE / "damaged"
-TITLE = "Title: damaged record written by tests/cases/write_damaged.py"
+TITLE = "Title: damaged record from tests/cases/write_damaged.py"
 POINTS = 300
 
 
@@ -41,7 +36,7 @@ def intact(binary, names=("v(outp)", "v(outn)", "v(on)")):
 
 def garbage():
     noise = np.random.default_rng(3).integers(0, 256, 2000, dtype=np.uint8).tobytes()
-    return ("garbage written by tests/cases/write_damaged.py\n").encode() + noise
+    return ("garbage from tests/cases/write_damaged.py\n").encode() + noise
 
 
 def bad_values(data):
@@ -70,7 +65,3 @@ RECORDS = {
     "no_outn.raw": lambda: intact(True, ("v(outp)", "v(on)")),
 }
 
-if __name__ == "__main__":
-    OUT.mkdir(exist_ok=True)
-    for name, make in RECORDS.items():
-        (OUT / name).write_bytes(make())
