@@ -19,15 +19,15 @@ The bench prints `phase_margin_deg` (the smallest of the four cases) and `unity_
 
 ## Results
 
-Schematic, `signoff sim signoff/diegate.toml stability --corner CORNER`.
+Schematic, `signoff sim signoff/diegate.toml stability --corner CORNER`, XCVBP 14 x 14.
 
 | Corner | code 0 | code 127 | code 0, ON low | code 127, ON low | Unity gain, worst case |
 |---|---|---|---|---|---|
-| tt | 82.2 deg | 79.6 deg | 76.4 deg | 72.0 deg | 31.8 MHz |
-| ss_cold | 81.8 deg | 74.2 deg | 77.0 deg | 63.4 deg | 26.1 MHz |
-| ff_hot | 84.3 deg | 91.4 deg | 77.4 deg | 89.4 deg | 27.6 MHz |
+| tt | 79.5 deg | 76.2 deg | 72.7 deg | 67.4 deg | 42.3 MHz |
+| ss_cold | 78.8 deg | 68.8 deg | 72.3 deg | 56.7 deg | 34.3 MHz |
+| ff_hot | 82.4 deg | 90.9 deg | 73.4 deg | 88.3 deg | 36.6 MHz |
 
-At ff_hot and code 127 the DC loop gain is only 26 dB (44 to 50 dB elsewhere), so the swing is held within about 5% there.
+At ff_hot and code 127 the DC loop gain is only 26 dB (43 to 50 dB elsewhere), so the swing is held within about 5% there.
 
 ## Check against a transient
 

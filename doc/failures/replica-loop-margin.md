@@ -8,19 +8,21 @@ The loop's second pole sits at VREP, the replica's drain: a few kilohms of triod
 
 ## Fix
 
-XCVBP grew from 10 x 10 to 18 x 18 um, which takes the unity-gain frequency to 26 MHz.
+XCVBP grew from 10 x 10 to 14 x 14 um. Worst case of the four (codes 0 and 127, ON high and low), `signoff sim signoff/diegate.toml stability`:
 
-| Corner | Worst case | 10 x 10 | 18 x 18 |
+| Corner | 10 x 10 | 14 x 14 (kept) | 18 x 18 |
 |---|---|---|---|
-| tt | code 127, ON low | 61.4 deg | 72.0 deg |
-| ss_cold | code 127, ON low | 49.2 deg | 63.4 deg |
-| ff_hot | code 0, ON low | 68.5 deg | 77.4 deg |
+| tt | 61.4 deg | 67.4 deg | 72.0 deg |
+| ss_cold | 49.2 deg | 56.7 deg | 63.4 deg |
+| ff_hot | 68.5 deg | 73.4 deg | 77.4 deg |
+
+18 x 18 met the 60-degree target everywhere, but with it the macro bench at tt counted 65 ring periods in one DIV period at code 0 (function_typical lost), while 10 x 10 and 14 x 14 both gave 0 events. 14 x 14 stays 3 degrees short of the target at ss_cold; `signoff/pending` does not list it, since the row's limit is 45 degrees.
 
 Other fixes, tried at ss_cold on a scratch copy of the bench: half the amplifier's tail current gave 59.5 degrees, a pair of 3 um gave 56 degrees with 0.15 V left across the tail device, and a mirror at L = 0.5 um gave 52 degrees. Twice the follower current gave 50 degrees.
 
 ## Cost
 
-Figures from `benches/blocks/ring_frequency.sp` through `scripts/run_deck.py` at ss 1.62 V 0 C, nominal resistors and capacitors, before and after the fix.
+Figures for 10 x 10 against 18 x 18, from `benches/blocks/ring_frequency.sp` in plain ngspice (the script it ran through is gone) at ss 1.62 V 0 C, nominal resistors and capacitors.
 
 | ITRIM | Continuous, 3 to 10 ns | Pulsed | Continuous, 30 to 40 ns | VBP step at ON |
 |---|---|---|---|---|

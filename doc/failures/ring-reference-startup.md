@@ -14,7 +14,9 @@ Design deck (a copy of the bias bench with the ring's bias nodes saved), tt, cod
 | NBUFFER | at about 27 ns | the same, with the buffers' tail gates |
 | VBP | at about 60 ns | ITRIM / 8 slewing about 0.3 pF down from 1.55 V at 30 mV/ns, and only once NTAIL is up |
 
-## Changes in ring_bias
+## Trial in ring_bias, not kept
+
+These changes were made on the ring that steers its input tail (failure note on the held ring's settling) and left the netlist with it; the drain-switched ring in the netlist keeps its single NTAIL diode and has no chargers.
 
 | Change | Why |
 |---|---|
@@ -25,7 +27,7 @@ Design deck (a copy of the bias bench with the ring's bias nodes saved), tt, cod
 
 A plain switch for the VBP pull-down (no diode) took VBP from 1.15 V to 0.11 V in 2 ns. The replica answers VBP too late, because VREP stays near VSS until the replica load carries the whole sink. After that undershoot the ring stopped for 8 ns, and the amplifier climbed back at 23 mV/ns.
 
-## Figures after the change
+## Figures of the trial
 
 Bias bench through `signoff sim signoff/diegate.toml bias --corner CORNER`, schematic. measure.settle cannot read these records (see below). The times come from a run-folder copy of it that takes v(cp)'s switching level from the record's last 75 ns. Before the change (no headers in the bench): tt code 0 53.3 ns, ss_cold code 0 90.2 ns, ff_hot code 0 31.0 ns. Code 127 could not be read at any corner.
 
@@ -42,4 +44,4 @@ The extra legs and sense sources add about 127 uA to the ring's supply at ITRIM 
 - tt: the amplifier's small-signal recovery from the pull-down's last 10 to 15 mV (about 3 ns time constant) now sets the end.
 - ss_cold: ITRIM itself needs about 14 ns to settle to 0.2%, drifting for 15 ns more. NTAIL takes about 25 ns (ITRIM / 4 is only 10 uA). The pull-down's diode stops near 0.7 V, above the 0.44 V that VBP settles to, so the amplifier slews the rest at about 12 mV/ns.
 - ff_hot, code 127: ITRIM is about 208 uA. VBP saturates near 0.22 V, and the ring stops. The ring's own bench stops too at ITRIM 208 uA (ff_hot), so the cause is ITRIM's corner spread, not the start-up.
-- measure.settle takes v(cp)'s switching level from the whole record after PDB. With the headers, v(cp) ramps from 0 V, so the level falls below the settled CML swing and no cycle is found. The same happened before at code 127, from the start-up's larger swing. The level should come from the settled window.
+- measure.settle took v(cp)'s switching level from the whole record after PDB. With the headers, v(cp) ramps from 0 V, so the level fell below the settled CML swing and no cycle was found. It now takes the level from the settled window, with a test of a CML clock after a supply ramp.
