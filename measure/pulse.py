@@ -24,6 +24,10 @@ ENVELOPE_HALF_BAND_HZ = 1e9
 
 CARRIER_FLOOR_HZ = 1e9
 
+# A pulse whose differential swing stays below this has no carrier to measure; a flat
+# record's microvolt noise would otherwise give a centre and a phase.
+CARRIER_FLOOR_V = 5e-3
+
 
 @dataclass
 class Pulse:
@@ -151,7 +155,14 @@ def next_extremum(magnitude, index, direction, maximum, floor, number):
         index = following
 
 
+def require_carrier(pulse):
+    swing = np.max(np.abs(pulse.diff - np.median(pulse.diff)))
+    if swing < CARRIER_FLOOR_V:
+        raise MeasureError(f"pulse {pulse.number}: no carrier, the difference moves {swing * 1e3:.3f} mV at most")
+
+
 def spectral_figures(pulse):
+    require_carrier(pulse)
     frequency, magnitude = spectrum(pulse.diff)
     peak = main_lobe_peak(frequency, magnitude, pulse.number)
     floor = np.searchsorted(frequency, CARRIER_FLOOR_HZ)

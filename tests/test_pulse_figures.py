@@ -140,3 +140,9 @@ def test_worst_bpsk_pair_is_independent_of_order(tmp_path):
 def test_fewer_pulses_than_data_values_fails(tmp_path):
     with pytest.raises(MeasureError, match="1 ON pulses in the record, 2 DATA values"):
         measure(tmp_path, [gated_sine()], [1, 0])
+
+
+def test_flat_record_fails(tmp_path):
+    quiet = [gated_sine(amplitude=2e-6), gated_sine(amplitude=2e-6, phase_deg=180.0)]
+    with pytest.raises(MeasureError, match="no carrier"):
+        measure(tmp_path, quiet, [1, 0])
