@@ -75,9 +75,9 @@ The CI sign-off run (`.ci/run` on a clean clone, 2026-12-23, schematic, 17 minut
 | ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 2 | 44 and 56 | macro |
 | trim search, nominal | code 127, 4483.3 MHz | code 127, no frequency | code 0, 5563.5 MHz | pulse |
 | pulse's spectral peak | 2049 MHz | none | 2444 MHz | pulse |
-| differential peak | 434 mV | 0 mV | 508 mV | pulse |
-| envelope rise90 | 1.33 ns | 1.33 ns | 1.47 ns | pulse |
-| first sidelobe | -8.4 dBc | -6.3 dBc | -9.6 dBc | pulse |
+| differential peak | 434 mV | no carrier | 508 mV | pulse |
+| envelope rise90 | 1.33 ns | no carrier | 1.47 ns | pulse |
+| first sidelobe | -8.4 dBc | no carrier | -9.6 dBc | pulse |
 | replica loop phase margin | 67.4 deg | 56.7 deg | 73.4 deg | stability |
 | bias settling, code 0 / 127 | 103 / 66 ns | 201 / 156 ns | no ring cycles at code 0 | bias |
 | standby power | 0.025 uW | 0.023 uW | 1.43 uW | standby |
