@@ -67,7 +67,7 @@ The frequency rises with the code at every corner by 1.31 to 1.45 over the code 
 
 The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is 67.4 deg at tt, 56.7 deg at ss_cold and 73.4 deg at ff_hot. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
-The CI sign-off run (`.ci/run` on a clean clone, 2026-12-23, schematic, 17 minutes on 8 cores) gives:
+The CI sign-off run (`.ci/run` on a clean clone, 2026-12-23, schematic, 15 minutes on 8 cores) gives:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
