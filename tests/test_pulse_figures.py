@@ -146,3 +146,9 @@ def test_flat_record_fails(tmp_path):
     quiet = [gated_sine(amplitude=2e-6), gated_sine(amplitude=2e-6, phase_deg=180.0)]
     with pytest.raises(MeasureError, match="no carrier"):
         measure(tmp_path, quiet, [1, 0])
+
+
+def test_small_carrier_above_the_floor_is_measured(tmp_path):
+    record = measure(tmp_path, [gated_sine(amplitude=0.02), gated_sine(amplitude=0.02, phase_deg=180.0)], [1, 0])
+    assert record.peak_diff_mv == pytest.approx(20.0, abs=0.5)
+    assert record.bpsk_error_deg == pytest.approx(0.0, abs=PHASE_TOLERANCE_DEG)
