@@ -4,7 +4,7 @@
 .include ../blocks/core.spice
 .include ../blocks/headers.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 
 * trim code and its bits
 .param code=0
@@ -36,7 +36,7 @@ VD5IN D5IN 0 {vdd*bit5}
 VD6IN D6IN 0 {vdd*bit6}
 
 * reference current with PDB, and its pin load
-IREF VDD IREF PWL(0 0 2n 0 2.1n 10u)
+IREF VDD IREF PWL(0 0 2n 0 2.1n {iref})
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 

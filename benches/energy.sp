@@ -1,7 +1,7 @@
 * diegate energy per pulse from two pulse rates, prescaler off
 .include ../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8 rate=10e6
+.param vdd=1.8 iref=10u rate=10e6
 
 * supplies through 0.5 ohm each
 VSUPPLY SUPPLY 0 {vdd}
@@ -16,7 +16,7 @@ VPDBIN PDBIN 0 PULSE(0 {vdd} 10n 100p 100p 26n {1/rate})
 VONIN ONIN 0 PULSE(0 {vdd} 30n 100p 100p 2.9n {1/rate})
 VLOWIN LOWIN 0 0
 VHIGHIN HIGHIN 0 {vdd}
-IREF VDD IREF PULSE(0 10u 10n 100p 100p 26n {1/rate})
+IREF VDD IREF PULSE(0 {iref} 10n 100p 100p 26n {1/rate})
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 

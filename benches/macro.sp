@@ -1,7 +1,7 @@
 * diegate macro: prescaler ratio at codes 0 and 127, then keyed BPSK and OOK
 .include ../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 
 * supplies through 0.5 ohm each
 VSUPPLY SUPPLY 0 {vdd}
@@ -12,7 +12,7 @@ RVSS VSS 0 0.5
 VLOGIC LOGIC 0 {vdd}
 
 * reference current, 10 uA from the microcontroller's bias with its pin load
-IREF VDD IREF 10u
+IREF VDD IREF {iref}
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 

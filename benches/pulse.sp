@@ -1,7 +1,7 @@
 * diegate pulse: trim on transistors in trim mode, then one pulse per DATA value
 .include ../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8 mode=0 d0=0 d1=0 d2=0 d3=0 d4=0 d5=0 d6=0
+.param vdd=1.8 iref=10u mode=0 d0=0 d1=0 d2=0 d3=0 d4=0 d5=0 d6=0
 * a code of 0 to 127 skips the search (make pulse CODE=N)
 .param fixed=-1
 .csparam fixed_code={fixed}
@@ -30,8 +30,8 @@ VDRVIN DRVIN 0 PWL(0 0 21n 0 21.1n {vdd*mode} 24n {vdd*mode} 24.1n 0 51n 0 51.1n
 * solves it: with PEN high from the start one mismatch sample found no operating point.
 VPENIN PENIN 0 PWL(0 0 0.5n 0 0.6n {vdd*(1-mode)})
 VINVIN INVIN 0 PWL(0 0 40n 0 40.1n {vdd*mode})
-IREF VDD IREF PWL(0 {10u*(1-mode)} 1n {10u*(1-mode)} 1.1n 10u 26n 10u 26.1n {10u*(1-mode)}
-+ 31n {10u*(1-mode)} 31.1n 10u 56n 10u 56.1n {10u*(1-mode)})
+IREF VDD IREF PWL(0 {iref*(1-mode)} 1n {iref*(1-mode)} 1.1n {iref} 26n {iref} 26.1n {iref*(1-mode)}
++ 31n {iref*(1-mode)} 31.1n {iref} 56n {iref} 56.1n {iref*(1-mode)})
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 

@@ -4,7 +4,7 @@
 .include ../blocks/headers.spice
 .include ../blocks/ring.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 
 * trim code and its bits; ON high (1) or low (0)
 .param code=0 on=1
@@ -26,7 +26,7 @@ VLOGIC LOGIC 0 {vdd}
 
 * PDB high, reference current and its pin load
 VHIGHIN HIGHIN 0 {vdd}
-IREF VDD IREF 10u
+IREF VDD IREF {iref}
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 VD0IN D0IN 0 {vdd*bit0}

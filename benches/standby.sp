@@ -1,7 +1,7 @@
 * diegate standby power: ring and prescaler run first, then PDB and PEN fall
 .include ../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 
 * supplies through 0.5 ohm each
 VSUPPLY SUPPLY 0 {vdd}
@@ -16,7 +16,7 @@ VPDBIN PDBIN 0 PWL(0 0 2n 0 2.1n {vdd} 43n {vdd} 43.1n 0)
 VONIN ONIN 0 PWL(0 0 22n 0 22.1n {vdd} 40n {vdd} 40.1n 0)
 VLOWIN LOWIN 0 0
 VHIGHIN HIGHIN 0 {vdd}
-IREF VDD IREF PWL(0 0 2n 0 2.1n 10u 43n 10u 43.1n 0)
+IREF VDD IREF PWL(0 0 2n 0 2.1n {iref} 43n {iref} 43.1n 0)
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 

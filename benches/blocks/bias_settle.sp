@@ -1,6 +1,6 @@
 * bias and trimdac: ITRIM settling after PDB rises, standby current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 .param code=127
 .include ../../blocks/bias.spice
 .include ../../blocks/trimdac.spice
@@ -44,7 +44,7 @@ xd5 d5_in D5 vdd vss logic_driver
 xd6 d6_in D6 vdd vss logic_driver
 
 * microcontroller reference, enabled with PDB
-iref vdd_source IREF pwl(0 0 {tpdb} 0 {tpdb+100p} 10u)
+iref vdd_source IREF pwl(0 0 {tpdb} 0 {tpdb+100p} {iref})
 rref vdd_source IREF 1meg
 cpin IREF 0 300f
 

@@ -2,7 +2,7 @@
 .include ../../blocks/bias.spice
 .include ../../blocks/trimdac.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8 code=0
+.param vdd=1.8 iref=10u code=0
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -19,7 +19,7 @@ VLOGIC LOGIC 0 {vdd}
 
 * powered, reference current with its pin load
 VHIGHIN HIGHIN 0 {vdd}
-IREF VDD IREF 10u
+IREF VDD IREF {iref}
 RIREF VDD IREF 1meg
 VD0IN D0IN 0 {vdd*bit0}
 VD1IN D1IN 0 {vdd*bit1}

@@ -1,7 +1,7 @@
 * diegate mode changes: INV moving inside a pulse, PDB falling inside a pulse, ON 5 ns after PDB, trim right after a pulse
 .include ../../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 
 * supplies through 0.5 ohm each
 VSUPPLY SUPPLY 0 {vdd}
@@ -12,7 +12,7 @@ RVSS VSS 0 0.5
 VLOGIC LOGIC 0 {vdd}
 
 * reference current with its pin load
-IREF VDD IREF 10u
+IREF VDD IREF {iref}
 RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 

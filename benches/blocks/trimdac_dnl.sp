@@ -1,6 +1,6 @@
 * trimdac: ITRIM against code, LSB and DNL
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 .option seed=1
 .include ../../blocks/bias.spice
 .include ../../blocks/trimdac.spice
@@ -34,7 +34,7 @@ xd5 d5_in D5 vdd vss logic_driver
 xd6 d6_in D6 vdd vss logic_driver
 
 * microcontroller reference
-iref vdd_source IREF 10u
+iref vdd_source IREF {iref}
 rref vdd_source IREF 1meg
 cpin IREF 0 300f
 
