@@ -54,7 +54,7 @@ XBONI ONIN 0 0 LOGIC LOGIC ONI sky130_fd_sc_hd__buf_2
 XBONB ONBIN 0 0 LOGIC LOGIC ONB sky130_fd_sc_hd__buf_2
 
 * bias, trim DAC, headers and core supply branch, wired as in the macro top
-XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
+XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL NDRV bias
 XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 RWIRECORE VDD VDDCOREIN 0.3
 RWIREDRIVER VDD VDDDRIVERIN 0.3

@@ -1,6 +1,6 @@
-* bias: NMOS cascode bias from IREF for trimdac, with the SCL tail bias
+* bias: NMOS cascode bias from IREF for trimdac, with the SCL tail bias and the carrier path's NDRV
 
-.subckt bias VDD VSS IREF PDB NBIAS NCAS NSCL
+.subckt bias VDD VSS IREF PDB NBIAS NCAS NSCL NDRV
 
 * power-down control
 xpdb_inv_p pdb_n PDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
@@ -40,8 +40,20 @@ xpnscl NSCL pgate vdd_mirror VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827
 xnscl NSCL NSCL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnscl_clamp NSCL pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* NDRV, the carrier path's tail reference
+* A kit poly resistor of the loads' kind feeds the diode, so a tail's current times a
+* poly load holds over the resistor corners; the stage swings follow VDD - VGS.
+* The drive unit is a switch nfet_01v8 W=1 L=0.15 above a tail nfet_01v8 W=2 L=0.15 on
+* NDRV, about 70 uA at tt with 0.35 V on its drain. The diode is half a unit, about 2 pJ a pulse.
+xdrive_switch drive_top pdb_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdrive drive_top NDRV VSS sky130_fd_pr__res_high_po_1p41 l=80
+xdrive_series NDRV PDB drive_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrive_diode drive_mid NDRV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndrv_clamp NDRV pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire load estimates
 cwire_nbias NBIAS VSS 20f
 cwire_ncas NCAS VSS 20f
 cwire_pgate pgate VSS 10f
+cwire_ndrv NDRV VSS 20f
 .ends bias

@@ -49,7 +49,7 @@ rref vdd_source IREF 1meg
 cpin IREF 0 300f
 
 * device under test
-xbias vdd_blocks vss IREF PDB NBIAS NCAS NSCL bias
+xbias vdd_blocks vss IREF PDB NBIAS NCAS NSCL NDRV bias
 xtrimdac vdd_blocks vss NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 
 * ring input diode as the load

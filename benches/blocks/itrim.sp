@@ -37,7 +37,7 @@ XBD4 D4IN 0 0 LOGIC LOGIC D4 sky130_fd_sc_hd__buf_2
 XBD5 D5IN 0 0 LOGIC LOGIC D5 sky130_fd_sc_hd__buf_2
 XBD6 D6IN 0 0 LOGIC LOGIC D6 sky130_fd_sc_hd__buf_2
 
-XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL bias
+XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL NDRV bias
 XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 * the ring's reference diode, as in ring_bias, read through a 0 V source
 VREADITRIM VDD REFSOURCE 0
