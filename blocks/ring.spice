@@ -1,6 +1,5 @@
-* diegate ring: two gated current-mode latch stages with replica-held swing, CML taps
-* and the converter to CMOS
-.include converter.spice
+* diegate ring: two gated current-mode latch stages with replica-held swing, their CML
+* taps, the carrier's gain stages to RP/RN and the clock buffer to CP/CN
 
 * One stage, OUT = IN AND ON. While ON is low the tails are off, the load switches are
 * open, OUTP is held at the CML low level and OUTN at VDD, so the frozen state draws no
@@ -49,32 +48,99 @@ CWIRETAIL TAIL VSS 1f
 CWIRELATCH LATCH VSS 1f
 .ends
 
-* CML tap buffer: a pair into scaled stage loads on VBP, at the ring's swing. Its tail
-* follows ON, so the outputs sit at VDD while ON is low.
-.subckt ring_tap VDD VSS INP INN ONI VBP NTAIL OUTP OUTN
-* pair, narrow to load the ring little
+* Carrier tail unit, the drive unit of the carrier path: a tail on NDRV with its ON switch
+* above it, about 80 uA at tt with 0.35 V on its drain and 95 to 100 uA at the tails'
+* real 0.8 to 1 V. Every carrier tail repeats it, so the ON edge moves NDRV alike for all.
+.subckt ring_tail_unit VSS NDRV ONI TAIL
+* switch
+XSWITCH TAIL ONI MIDDLE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail
+XSOURCE MIDDLE NDRV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* CML tap, one per stage: an LVT pair into kit poly loads on NDRV tails. Its outputs sit
+* at VDD and it draws no current while ON is low.
+.subckt ring_tap VDD VSS INP INN ONI NDRV OUTP OUTN
+* pair, LVT; the previous tap's width, so the ring runs within 1.5% of its frequency
+* with the older tap (2 um cost 2.6%)
 XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* tail switch
-XTAILSW TAIL ONI TAILMID VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=3 ad=1.74 as=1.74 pd=4.74 ps=4.74
-* tail, 6 units
-XTAIL TAILMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.5 nf=6 ad=2.61 as=3.48 pd=1.74 ps=9.48
-* loads, 6/15 of a stage's, switches closed
-XLOADP LDP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=14.4 L=0.15 nf=4 ad=1.512 as=3.132 pd=7.41 ps=10.1
-XLOADN LDN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=14.4 L=0.15 nf=4 ad=1.512 as=3.132 pd=7.41 ps=10.1
-XFIXP LDP VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1.008 L=0.15 nf=1 ad=0.2923 as=0.2923 pd=2.596 ps=2.596
-XFIXN LDN VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1.008 L=0.15 nf=1 ad=0.2923 as=0.2923 pd=2.596 ps=2.596
-XSWITCHP OUTP VSS LDP VDD sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 nf=1 ad=0.986 as=0.357 pd=7.38 ps=1.91
-XSWITCHN OUTN VSS LDN VDD sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 nf=1 ad=0.986 as=0.357 pd=7.38 ps=1.91
+* Loads of about 3 kohm, the NDRV resistor's kind, so the swing holds over the resistor
+* corners. The narrow pair at 63 uA/um has little gm; this value gives a gain of 1.1
+* at 4.5 GHz (1.66 kohm gave 0.74).
+XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=12
+XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_1p41 l=12
+* tail, 2 units, about 190 uA at tt
+XUNIT1 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT2 VSS NDRV ONI TAIL ring_tail_unit
 * wire loads, estimated
 CWIREP OUTP VSS 2f
 CWIREN OUTN VSS 2f
+CWIRETAIL TAIL VSS 1f
+.ends
+
+* First gain stage behind stage B's tap
+.subckt ring_carrier_gain VDD VSS INP INN ONI NDRV OUTP OUTN
+* pair, LVT, wide for gm/Id at 25 uA/um
+XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* loads, about 2.1 kohm; gain 1.7 at 4.5 GHz into the output stage (1.66 kohm gave 1.6)
+XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=8
+XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_1p41 l=8
+* tail, 3 units
+XUNIT1 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT2 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT3 VSS NDRV ONI TAIL ring_tail_unit
+* wire loads, estimated
+CWIREP OUTP VSS 2f
+CWIREN OUTN VSS 2f
+CWIRETAIL TAIL VSS 1f
+.ends
+
+* Output stage to RP/RN, the swap's gates and the driver's first pair behind them.
+* Fully switched it sets the carrier's peak, 0.38 V at ss_cold and 0.58 V at ff 85 C
+* with the resistors high, the largest; a longer load passes 0.6 V there.
+.subckt ring_carrier_output VDD VSS INP INN ONI NDRV OUTP OUTN
+* pair, LVT, at 25 uA/um
+XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* loads, about 620 ohm against about 50 fF on RP and behind the swap
+XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=1.5
+XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_1p41 l=1.5
+* tail, 7 units
+XUNIT1 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT2 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT3 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT4 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT5 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT6 VSS NDRV ONI TAIL ring_tail_unit
+XUNIT7 VSS NDRV ONI TAIL ring_tail_unit
+* wire load, estimated
+CWIRETAIL TAIL VSS 1f
+.ends
+
+* Clock buffer's tail unit, a copy of the ring's tail unit (ITRIM / 4). The switch sits
+* above the source device, as in the ring, so the ON edge hardly moves the shared NTAIL.
+.subckt converter_unit VSS NTAIL ON TAIL
+XSWITCH TAIL ON MIDDLE VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSOURCE MIDDLE NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends
+
+* Resistor-loaded NMOS pair of the clock buffer. Its tail units sit outside, so the
+* current is set by the number of units repeated.
+.subckt cml_stage VDD VSS INP INN TAIL OUTP OUTN
+* pair
+XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* loads, about 3.3 kohm
+XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=2.5
 .ends
 
 * Clock buffer to the prescaler: a resistor-loaded pair that squares the tap's small
 * swing, because the SCL divider's clock pair miscounts on the ring's soft 0.26 V carrier.
 .subckt ring_clock_buffer VDD VSS INP INN ONI NTAIL OUTP OUTN
-* the converter's CML stage; 0.6 V of swing at 2 x ITRIM
+* CML stage; 0.6 V of swing at 2 x ITRIM
 XSTAGE VDD VSS INP INN TAIL OUTP OUTN cml_stage
 * tail, 8 units
 XUNIT1 VSS NTAIL ONI TAIL converter_unit
@@ -157,7 +223,7 @@ CWIREVBP VBP VSS 10f
 CWIREVREP VREP VSS 5f
 .ends
 
-.subckt ring_oscillator VDD VSS ITRIM ON ONI NTAIL TAPP TAPN CP CN
+.subckt ring VDD VSS ITRIM NDRV ON RP RN CP CN
 XBIAS VDD VSS ITRIM NTAIL VBP VREP VBP ring_bias
 
 * ON buffering. ONI must lead ONB: the tails and the clamps act first, so that
@@ -165,7 +231,7 @@ XBIAS VDD VSS ITRIM NTAIL VBP VREP VBP ring_bias
 * opposite order every node rises to VDD and the ring can settle in its balanced state.
 XONXP ONX ON VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XONXN ONX ON VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ONI drives every tail switch and clamp and leaves the block for the converter
+* ONI drives every tail switch and clamp
 XONIP ONI ONX VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XONIN ONI ONX VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ONB drives the four load switches only
@@ -176,9 +242,16 @@ XONBN ONB ONI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XSTAGEA VDD VSS BN BP ONI ONB VBP NTAIL VREP AP AN ring_stage
 XSTAGEB VDD VSS AP AN ONI ONB VBP NTAIL VREP BP BN ring_stage
 * one tap per stage, so both stages carry the same load
-XTAPA VDD VSS AP AN ONI VBP NTAIL CLOCKP CLOCKN ring_tap
+XTAPA VDD VSS AP AN ONI NDRV CLOCKP CLOCKN ring_tap
 XCLOCK VDD VSS CLOCKP CLOCKN ONI NTAIL CP CN ring_clock_buffer
-XTAPB VDD VSS BP BN ONI VBP NTAIL TAPP TAPN ring_tap
+XTAPB VDD VSS BP BN ONI NDRV TAPP TAPN ring_tap
+XGAIN VDD VSS TAPP TAPN ONI NDRV GAINP GAINN ring_carrier_gain
+XOUTPUT VDD VSS GAINP GAINN ONI NDRV RP RN ring_carrier_output
+
+* NDRV decoupling, about 0.29 pF. The 14 carrier tails' switched nodes jump from 0 to
+* about 0.9 V at ON and pulled NDRV up by 45 mV, which put 17% more current into the
+* first cycles (0.67 V peak at ff_hot). Settles through the bias's NDRV diode in about 1 ns.
+XCNDRV NDRV VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * wire loads, estimated
 CWIRENTAIL NTAIL VSS 20f
@@ -186,12 +259,7 @@ CWIREVBP VBP VSS 20f
 CWIREONB ONB VSS 5f
 CWIREONI ONI VSS 8f
 CWIREVREP VREP VSS 10f
-.ends
-
-.subckt ring VDD VSS ITRIM ON RP RN CP CN
-XOSCILLATOR VDD VSS ITRIM ON ONI NTAIL TAPP TAPN CP CN ring_oscillator
-XCONVERTER VDD VSS TAPP TAPN ONI NTAIL RP RN converter
-* wire loads, estimated
-CWIRETAPP TAPP VSS 4f
-CWIRETAPN TAPN VSS 4f
+CWIRENDRV NDRV VSS 10f
+CWIRECLOCKP CLOCKP VSS 2f
+CWIRECLOCKN CLOCKN VSS 2f
 .ends
