@@ -1,7 +1,9 @@
 * ring oscillator: frequency with ON held high and in a 3 ns window, frozen current, first edge, swing, tap levels
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../blocks/bias.spice
 .include ../../blocks/ring.spice
-.param vdd=1.8 itrim=91u
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vdd=1.8 itrim=91u iref=10u
 
 * Two copies of the block: XRINGC runs from 0.5 ns (ON held high), XRINGP sees one
 * 3 ns window from 60 ns. Each has its own supply so that its current can be read.
@@ -13,6 +15,17 @@ VDRV VDRV 0 {vdd}
 * trim current, sunk as the DAC does
 ITRIMC ITRIMC 0 {itrim}
 ITRIMP ITRIMP 0 {itrim}
+* NDRV for the taps, one bias per copy so that the window's ON edges stay out of the
+* held copy, on the logic supply so that the ring's supply current is its own; IREF
+* behind its pin capacitance, PDB from a logic buffer
+VHIGHIN HIGHIN 0 {vdd}
+XBPDB HIGHIN 0 0 VDRV VDRV PDB sky130_fd_sc_hd__buf_2
+IREFC VDRV IREFC {iref}
+CIREFC IREFC 0 1p
+XBIASC VDRV 0 IREFC PDB NBIASC NCASC NSCLC NDRVC bias
+IREFP VDRV IREFP {iref}
+CIREFP IREFP 0 1p
+XBIASP VDRV 0 IREFP PDB NBIASP NCASP NSCLP NDRVP bias
 
 * ON pins from inverters with real edges
 VONCIN ONCIN 0 PWL(0 {vdd} 0.4n {vdd} 0.5n 0)
@@ -22,24 +35,21 @@ XONCN ONC ONCIN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XONPP ONP ONPIN VDRV VDRV sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XONPN ONP ONPIN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XRINGC VDDC 0 ITRIMC ONC ONIC NTAILC TAPPC TAPNC CPC CNC ring_oscillator
-XRINGP VDDP 0 ITRIMP ONP ONIP NTAILP TAPPP TAPNP CPP CNP ring_oscillator
+XRINGC VDDC 0 ITRIMC NDRVC ONC RPC RNC CPC CNC ring
+XRINGP VDDP 0 ITRIMP NDRVP ONP RPP RNP CPP CNP ring
 
-* converter input and wire on TAPP/TAPN; prescaler clock pair on CP/CN
-CTAPPC TAPPC 0 9f
-CTAPNC TAPNC 0 9f
+* the swap's gates and wire on RP/RN; prescaler clock pair on CP/CN
+CRPC RPC 0 15f
+CRNC RNC 0 15f
 CCPC CPC 0 15f
 CCNC CNC 0 15f
-CTAPPP TAPPP 0 9f
-CTAPNP TAPNP 0 9f
+CRPP RPP 0 15f
+CRNP RNP 0 15f
 CCPP CPP 0 15f
 CCNP CNP 0 15f
-* converter's ON input
-CONIC ONIC 0 5f
-CONIP ONIP 0 5f
 
-.save v(onp) v(tappc) v(tappp) v(itrimc) i(vddc) i(vddp)
-.save v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(ntailc)
+.save v(onp) v(rpc) v(rnc) v(rpp) v(cpc) v(cnc) v(itrimc) i(vddc) i(vddp)
+.save v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.ntail)
 .save v(xringp.ap) v(xringp.an) v(xringp.bp) v(xringp.bn) v(xringp.vbp) v(xringc.vrep)
 
 .control
@@ -86,9 +96,15 @@ meas tran swing_v pp v(xringc.bp) from=50n to=60n
 meas tran swing_early_v pp v(xringc.bp) from=3n to=4n
 meas tran swing_late_v pp v(xringc.bp) from=59n to=60n
 meas tran swing_pulsed_v pp v(xringp.bp) from=62n to=63n
-meas tran tap_high_v max v(tappc) from=50n to=60n
-meas tran tap_low_v min v(tappc) from=50n to=60n
-meas tran tap_frozen_v min v(tappp) from=50n to=59.9n
+meas tran tap_high_v max v(rpc) from=50n to=60n
+meas tran tap_low_v min v(rpc) from=50n to=60n
+meas tran tap_frozen_v min v(rpp) from=50n to=59.9n
+let rpdiff = v(rpc) - v(rnc)
+meas tran rp_diff_v pp rpdiff from=50n to=60n
+let rp_diff_v = rp_diff_v/2
+let cpdiff = v(cpc) - v(cnc)
+meas tran cp_diff_v pp cpdiff from=50n to=60n
+let cp_diff_v = cp_diff_v/2
 meas tran vbp_v avg v(xringc.vbp) from=50n to=60n
 meas tran vbp_step_mv pp v(xringp.vbp) from=59.9n to=61n
 let vbp_step_mv = vbp_step_mv*1e3
@@ -107,9 +123,11 @@ echo "swing_pulsed_v = $&swing_pulsed_v"
 echo "tap_high_v = $&tap_high_v"
 echo "tap_low_v = $&tap_low_v"
 echo "tap_frozen_v = $&tap_frozen_v"
+echo "rp_diff_v = $&rp_diff_v"
+echo "cp_diff_v = $&cp_diff_v"
 echo "vbp_v = $&vbp_v"
 echo "vbp_step_mv = $&vbp_step_mv"
 echo "itrim_v = $&itrim_v"
-write ring.raw v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.vrep) v(ntailc) v(onp)
+write ring.raw v(xringc.bp) v(xringc.bn) v(xringc.vbp) v(xringc.vrep) v(xringc.ntail) v(onp)
 .endc
 .end

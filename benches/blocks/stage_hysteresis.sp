@@ -1,7 +1,8 @@
 * ring stage hysteresis: quasi-static sweep of one stage and its latch ratio at balance, ITRIM 75 and 107 uA
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../blocks/bias.spice
 .include ../../blocks/ring.spice
-.param vdd=1.8
+.param vdd=1.8 iref=10u
 * Run it through signoff sim (benches/blocks/blocks.toml, bench hysteresis), which sets the
 * kit's compatibility mode hsa: without it every device with nf > 1 is off by up to 10%.
 
@@ -9,6 +10,10 @@ VDD VDD 0 {vdd}
 * trim current, sunk as the DAC does; code 0 (75 uA) and code 127 (107 uA)
 ITRIM ITRIM 0 75u
 XBIAS VDD 0 ITRIM NTAIL VBP VREP VBP ring_bias
+* NDRV for the taps, from the bias block, powered
+VPDB PDB 0 {vdd}
+IREF VDD IREF {iref}
+XDRIVEBIAS VDD 0 IREF PDB NBIAS NCAS NSCL NDRV bias
 * ON held high
 VONI ONI 0 {vdd}
 VONB ONB 0 0
@@ -29,7 +34,7 @@ EHALF INN CM INP CM -1
 * Swept stage, with its real load: the next stage's input pair and a tap
 XSTAGE VDD 0 INP INN ONI ONB VBP NTAIL VREP OUTP OUTN ring_stage
 XNEXT VDD 0 OUTP OUTN FROZENI FROZENB VBP NTAIL VREP NEXTP NEXTN ring_stage
-XTAP VDD 0 OUTP OUTN ONI VBP NTAIL TAPP TAPN ring_tap
+XTAP VDD 0 OUTP OUTN ONI NDRV TAPP TAPN ring_tap
 
 * Copy with both outputs forced at balance (VFORCE), for the node conductances. OUTP alone
 * is then moved by VSTEP. With ideal tails both pairs carry only the differential, so
@@ -39,7 +44,7 @@ XTAP VDD 0 OUTP OUTN ONI VBP NTAIL TAPP TAPN ring_tap
 * operating point, since its gate is the other output and can't be driven apart.
 XFORCED VDD 0 INP INN ONI ONB VBP NTAIL VREP FORCEDP FORCEDN ring_stage
 XFORCEDNEXT VDD 0 FORCEDP FORCEDN FROZENI FROZENB VBP NTAIL VREP FORCEDNEXTP FORCEDNEXTN ring_stage
-XFORCEDTAP VDD 0 FORCEDP FORCEDN ONI VBP NTAIL FORCEDTAPP FORCEDTAPN ring_tap
+XFORCEDTAP VDD 0 FORCEDP FORCEDN ONI NDRV FORCEDTAPP FORCEDTAPN ring_tap
 VFORCE FORCE 0 {vdd*6/7}
 VSTEP FORCEDP FORCE DC 0
 VHOLD FORCEDN FORCE DC 0
