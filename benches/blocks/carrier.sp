@@ -107,9 +107,9 @@ let tend = 5.5n
 * Crossings by one pass over the record, since a failed meas would end a search by it.
 * A crossing counts once the record has passed a threshold since the last one (20 mV
 * for stage B, 50 mV for SP - SN, which leaves 0 at ON), so that settling adds none.
-* Stage B's half-cycles count up to ON falling at the pin, and SP - SN's up to one path
-* delay (its first crossing after stage B's) and 40 ps later; the half-cycle under way
-* while the tails switch off is cut in both.
+* Stage B's half-cycles count up to ON falling at the pin, and SP - SN's up to stage B's
+* last counted crossing, one path delay (its first crossing after stage B's) and 0.4 of a
+* half-period later; the half-cycle under way while the tails switch off is cut in both.
 let tv = time
 let npt = length(tv)
 let crossings = vector(80)
@@ -175,7 +175,6 @@ end
 let ts1 = crossings[0]
 let first_after_ring_a_ps = (ts1 - ta1)*1e12
 let first_after_ring_b_ps = (ts1 - tb1)*1e12
-let spend = toff + (ts1 - tb1) + 40p
 let ring_half_cycles = 0
 let j = 0
 while j lt nring
@@ -184,6 +183,10 @@ while j lt nring
     let tlast_ring = ringcrossings[j]
   end
   let j = j + 1
+end
+let spend = tlast_ring + (ts1 - tb1)
+if ring_half_cycles gt 1
+  let spend = spend + 0.4*(tlast_ring - tb1)/(ring_half_cycles - 1)
 end
 let sp_half_cycles = 0
 let j = 0
