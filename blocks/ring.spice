@@ -61,7 +61,7 @@ XSOURCE MIDDLE NDRV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0
 * CML tap, one per stage: an LVT pair into kit poly loads on NDRV tails. Its outputs sit
 * at VDD and it draws no current while ON is low.
 .subckt ring_tap VDD VSS INP INN ONI NDRV OUTP OUTN
-* pair, LVT; the previous tap's width, so the ring runs within 1.5% of its frequency
+* pair, LVT; the previous tap's width, so the ring runs within 1.4% of its frequency
 * with the older tap (2 um cost 2.6%)
 XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -98,8 +98,8 @@ CWIRETAIL TAIL VSS 1f
 .ends
 
 * Output stage to RP/RN, the swap's gates and the driver's first pair behind them.
-* Fully switched it sets the carrier's peak, 0.38 V at ss_cold and 0.58 V at ff 85 C
-* with the resistors high, the largest; a longer load passes 0.6 V there.
+* Fully switched it sets the carrier's peak at SP/SN: 0.34 V at ss 1.62 V 0 C with the
+* resistors low, the smallest, and 0.58 V at ff 1.98 V 85 C with them high, the largest.
 .subckt ring_carrier_output VDD VSS INP INN ONI NDRV OUTP OUTN
 * pair, LVT, at 25 uA/um
 XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
@@ -107,7 +107,7 @@ XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4
 * loads, about 620 ohm against about 50 fF on RP and behind the swap
 XLOADP VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=1.5
 XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_1p41 l=1.5
-* tail, 7 units
+* tail, 7 units; the whole path draws 1.4 mA at tt with ON high
 XUNIT1 VSS NDRV ONI TAIL ring_tail_unit
 XUNIT2 VSS NDRV ONI TAIL ring_tail_unit
 XUNIT3 VSS NDRV ONI TAIL ring_tail_unit
