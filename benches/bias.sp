@@ -56,7 +56,7 @@ XBD6 D6IN 0 0 LOGIC LOGIC D6 sky130_fd_sc_hd__buf_2
 * driver and prescaler left out to keep the run short: neither loads NBIAS, NCAS, ITRIM or VDDCORE
 XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL NDRV bias
 XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
-XCORE VDDCORE VSS ITRIM ON INV SP SN CP CN core
+XCORE VDDCORE VSS ITRIM NDRV ON INV SP SN CP CN core
 
 * supply branches, power-down headers and decoupling, as in the macro top
 RWIRECORE VDD VDDCOREIN 0.3

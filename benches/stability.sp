@@ -69,19 +69,20 @@ XRINGBIAS VDDCORE VSS ITRIM NTAIL VBP VREP VBPDRIVE ring_bias
 VPROBE VBP VBPDRIVE DC 0 AC 0
 IPROBE 0 VBP DC 0 AC 0
 
-* VBP's real load: both stages and both taps, wired as in ring_oscillator. The clock
-* buffer and the converter hang on NTAIL and the taps only, so they are left out.
+* VBP's real load: both stages, wired as in the ring, with the taps on the ring's nodes.
+* The clock buffer and the carrier's gain stages hang on NTAIL, NDRV and the taps only,
+* so they are left out.
 XSTAGEA VDDCORE VSS BN BP ONI ONB VBP NTAIL VREP AP AN ring_stage
 XSTAGEB VDDCORE VSS AP AN ONI ONB VBP NTAIL VREP BP BN ring_stage
-XTAPA VDDCORE VSS AP AN ONI VBP NTAIL CLOCKP CLOCKN ring_tap
-XTAPB VDDCORE VSS BP BN ONI VBP NTAIL TAPP TAPN ring_tap
-* ring_oscillator's wire loads
+XTAPA VDDCORE VSS AP AN ONI NDRV CLOCKP CLOCKN ring_tap
+XTAPB VDDCORE VSS BP BN ONI NDRV TAPP TAPN ring_tap
+* the ring's wire loads
 CWIRENTAIL NTAIL VSS 20f
 CWIREVBP VBP VSS 20f
 CWIREONB ONB VSS 5f
 CWIREONI ONI VSS 8f
 CWIREVREP VREP VSS 10f
-* clock buffer and converter inputs with their wires, estimated
+* clock buffer and gain stage inputs with their wires, estimated
 CCLOCKP CLOCKP VSS 10f
 CCLOCKN CLOCKN VSS 10f
 CTAPP TAPP VSS 13f

@@ -9,7 +9,7 @@
 .subckt diegate VDD VSS IREF PDB ON DRV INV PEN D0 D1 D2 D3 D4 D5 D6 OUTP OUTN DIV
 XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL NDRV bias
 XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
-XCORE VDDCORE VSS ITRIM ON INV SP SN CP CN core
+XCORE VDDCORE VSS ITRIM NDRV ON INV SP SN CP CN core
 XDRIVER VDDDRIVER VSS SP SN DRV PDB OUTP OUTN driver
 XPRESCALER VDD VSS CP CN PEN NSCL DIV prescaler
 

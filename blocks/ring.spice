@@ -121,14 +121,14 @@ CWIRETAIL TAIL VSS 1f
 
 * Clock buffer's tail unit, a copy of the ring's tail unit (ITRIM / 4). The switch sits
 * above the source device, as in the ring, so the ON edge hardly moves the shared NTAIL.
-.subckt converter_unit VSS NTAIL ON TAIL
+.subckt clock_tail_unit VSS NTAIL ON TAIL
 XSWITCH TAIL ON MIDDLE VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XSOURCE MIDDLE NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 * Resistor-loaded NMOS pair of the clock buffer. Its tail units sit outside, so the
 * current is set by the number of units repeated.
-.subckt cml_stage VDD VSS INP INN TAIL OUTP OUTN
+.subckt clock_stage VDD VSS INP INN TAIL OUTP OUTN
 * pair
 XINP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XINN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -141,16 +141,16 @@ XLOADN VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=2.5
 * swing, because the SCL divider's clock pair miscounts on the ring's soft 0.26 V carrier.
 .subckt ring_clock_buffer VDD VSS INP INN ONI NTAIL OUTP OUTN
 * CML stage; 0.6 V of swing at 2 x ITRIM
-XSTAGE VDD VSS INP INN TAIL OUTP OUTN cml_stage
+XSTAGE VDD VSS INP INN TAIL OUTP OUTN clock_stage
 * tail, 8 units
-XUNIT1 VSS NTAIL ONI TAIL converter_unit
-XUNIT2 VSS NTAIL ONI TAIL converter_unit
-XUNIT3 VSS NTAIL ONI TAIL converter_unit
-XUNIT4 VSS NTAIL ONI TAIL converter_unit
-XUNIT5 VSS NTAIL ONI TAIL converter_unit
-XUNIT6 VSS NTAIL ONI TAIL converter_unit
-XUNIT7 VSS NTAIL ONI TAIL converter_unit
-XUNIT8 VSS NTAIL ONI TAIL converter_unit
+XUNIT1 VSS NTAIL ONI TAIL clock_tail_unit
+XUNIT2 VSS NTAIL ONI TAIL clock_tail_unit
+XUNIT3 VSS NTAIL ONI TAIL clock_tail_unit
+XUNIT4 VSS NTAIL ONI TAIL clock_tail_unit
+XUNIT5 VSS NTAIL ONI TAIL clock_tail_unit
+XUNIT6 VSS NTAIL ONI TAIL clock_tail_unit
+XUNIT7 VSS NTAIL ONI TAIL clock_tail_unit
+XUNIT8 VSS NTAIL ONI TAIL clock_tail_unit
 * wire loads, estimated
 CWIREP OUTP VSS 2f
 CWIREN OUTN VSS 2f
