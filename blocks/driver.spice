@@ -1,70 +1,155 @@
-* diegate driver: tapered NMOS push-pull into the 100 ohm antenna
+* diegate driver: tapered CML chain and NMOS push-pull output into the 100 ohm antenna
 
-* inverter with its own sizes and fingers
-.subckt driver_inverter VDD VSS IN OUT wp=1 wn=0.5 nfp=1 nfn=1
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf={nfp} ad={0.29*wp/nfp*(nfp+1)/2} as={0.29*wp/nfp*(nfp+1)/2} pd={(2*wp/nfp+0.58)*(nfp+1)/2} ps={(2*wp/nfp+0.58)*(nfp+1)/2}
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf={nfn} ad={0.29*wn/nfn*(nfn+1)/2} as={0.29*wn/nfn*(nfn+1)/2} pd={(2*wn/nfn+0.58)*(nfn+1)/2} ps={(2*wn/nfn+0.58)*(nfn+1)/2}
+* Drive unit: every tail in the carrier path is built from this cell, repeated
+* switch above the tail, so the tail's gate stays on NDRV and recovers at once
+.subckt driver_unit DRAIN EN NDRV VSS
+XSWITCH DRAIN EN MID VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL MID NDRV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* One output: an NMOS follower pulls OUT up from the enabled supply and an NMOS
-* pulls it down, each from one of the two taper chains. A PMOS pull-up was
-* dropped: at ss_cold it gave a third less current for the same gate area.
-.subckt driver_output VDD VSS UP DOWN ENABLEB OUT
-* enable, static while the carrier runs, so only its area grows
-XENABLE PULLUP ENABLEB VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=7.83 as=7.83 pd=56.6 ps=56.6
-* follower and pull-down: about 360 mV differential at ss_cold and 430 mV at tt
-XUP PULLUP UP OUT VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=5.08 as=5.08 pd=36.5 ps=36.5
-XDOWN OUT DOWN VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=4.35 as=4.35 pd=31.5 ps=31.5
-* Hold, OUT low while disabled. Wide, because in trim mode the switching gates
-* couple into each output through the follower's gate-source capacitance; at 6 um
-* the idle antenna saw 0.19 V peak to peak in the macro at tt.
-XHOLD OUT ENABLEB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5
-* Discharge PULLUP while disabled: the taper still switches in trim mode, and the
-* follower would dump the charge left on PULLUP into OUT, about 0.25 V at tt.
-XDISCHARGE PULLUP ENABLEB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four drive units
+.subckt driver_unit4 DRAIN EN NDRV VSS
+XUNIT1 DRAIN EN NDRV VSS driver_unit
+XUNIT2 DRAIN EN NDRV VSS driver_unit
+XUNIT3 DRAIN EN NDRV VSS driver_unit
+XUNIT4 DRAIN EN NDRV VSS driver_unit
 .ends
 
-.subckt driver VDD VSS SP SN DRV PDB OUTP OUTN
-* enable, NAND of DRV and PDB
-XENP1 ENABLEB DRV VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XENP2 ENABLEB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XENN1 ENABLEB DRV ENABLEM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XENN2 ENABLEM PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Kick compensator: gate on NDRV, channel on a node that falls as a group of units
+* turns on. It takes back the charge that the units' tail gates give to NDRV when
+* their drains rise, so the ON edge moves NDRV less. Each one matches about six units.
+.subckt driver_kick NODE NDRV VSS
+XCAP NODE NDRV NODE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
 
-* Taper, one chain per side, six stages of about x1.5, so GATEP = SP. Fan-out
-* stays low and PMOS are three times the NMOS, since each stage must swing rail
-* to rail within a 111 ps half-period at ss_cold.
-* SP = SN = 0 between pulses leaves both gates low and every output device off.
-XT1P VDD VSS SP T1P driver_inverter wp=4.5 wn=1.5
-XT1N VDD VSS SN T1N driver_inverter wp=4.5 wn=1.5
-XT2P VDD VSS T1P T2P driver_inverter wp=7 wn=2.3
-XT2N VDD VSS T1N T2N driver_inverter wp=7 wn=2.3
-XT3P VDD VSS T2P T3P driver_inverter wp=11 wn=3.7 nfp=2
-XT3N VDD VSS T2N T3N driver_inverter wp=11 wn=3.7 nfp=2
-XT4P VDD VSS T3P T4P driver_inverter wp=17.4 wn=5.8 nfp=3
-XT4N VDD VSS T3N T4N driver_inverter wp=17.4 wn=5.8 nfp=3
-XT5P VDD VSS T4P T5P driver_inverter wp=24 wn=8 nfp=4 nfn=2
-XT5N VDD VSS T4N T5N driver_inverter wp=24 wn=8 nfp=4 nfn=2
-XT6P VDD VSS T5P GATEP driver_inverter wp=34 wn=11.4 nfp=6 nfn=2
-XT6N VDD VSS T5N GATEN driver_inverter wp=34 wn=11.4 nfp=6 nfn=2
-* GATEP pulls OUTP up and OUTN down
-XOUTPUTP VDD VSS GATEP GATEN ENABLEB OUTP driver_output
-XOUTPUTN VDD VSS GATEN GATEP ENABLEB OUTN driver_output
+.subckt driver VDD VSS SP SN ON DRV PDB NDRV OUTP OUTN
 
-* wire loads, estimated
-CWIREENABLE ENABLEB VSS 10f
-CWIRET1P T1P VSS 1f
-CWIRET1N T1N VSS 1f
-CWIRET2P T2P VSS 1f
-CWIRET2N T2N VSS 1f
-CWIRET3P T3P VSS 2f
-CWIRET3N T3N VSS 2f
-CWIRET4P T4P VSS 2f
-CWIRET4N T4N VSS 2f
-CWIRET5P T5P VSS 3f
-CWIRET5N T5N VSS 3f
-CWIREGATEP GATEP VSS 4f
-CWIREGATEN GATEN VSS 4f
+* Enables. ENT runs stages 1 and 2 whenever ON and PDB are high, so the ring's
+* load is the same in trim mode. ENO runs stage 3 and the output sink only with DRV
+* as well: with stage 3 idle both follower gates sit at VDD, the outputs float up
+* together and carry no current, so trim mode and ON low need no output switch.
+* ON reaches the tails in two gates, as in the core, so the driver stops when the
+* carrier stops.
+XENTBP1 ENTB ON VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small pin load
+XENTBP2 ENTB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XENTBN1 ENTB ON ENTBM VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XENTBN2 ENTBM PDB VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XENTP ENT ENTB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  $ 21 switches and the ENO gate
+XENTN ENT ENTB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRVBP DRVB DRV VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRVBN DRVB DRV VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRVIP DRVI DRVB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDRVIN DRVI DRVB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XENOBP1 ENOB ENT VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XENOBP2 ENOB DRVI VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XENOBN1 ENOB ENT ENOBM VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.18 as=2.18 pd=15.87 ps=15.87
+XENOBN2 ENOBM DRVI VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.18 as=2.18 pd=15.87 ps=15.87
+XENOP ENO ENOB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ 91 switches
+XENON ENO ENOB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+* late copies of the enables for the kick compensators
+XENTLP ENTL ENT VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XENTLN ENTL ENT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENOLP ENOL ENO VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XENOLN ENOL ENO VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Kick compensators, two thirds on the early complement and a third on the late one,
+* which brackets the units' own timing; 4 for the 21 ENT units, 12 for the 91 ENO units.
+XKICKT1 ENTB NDRV VSS driver_kick
+XKICKT2 ENTB NDRV VSS driver_kick
+XKICKT3 ENTB NDRV VSS driver_kick
+XKICKT4 ENTL NDRV VSS driver_kick
+XKICKO1 ENOB NDRV VSS driver_kick
+XKICKO2 ENOB NDRV VSS driver_kick
+XKICKO3 ENOB NDRV VSS driver_kick
+XKICKO4 ENOB NDRV VSS driver_kick
+XKICKO5 ENOB NDRV VSS driver_kick
+XKICKO6 ENOB NDRV VSS driver_kick
+XKICKO7 ENOB NDRV VSS driver_kick
+XKICKO8 ENOB NDRV VSS driver_kick
+XKICKO9 ENOL NDRV VSS driver_kick
+XKICKO10 ENOL NDRV VSS driver_kick
+XKICKO11 ENOL NDRV VSS driver_kick
+XKICKO12 ENOL NDRV VSS driver_kick
+
+* Stage 1: 0.66 mA at tt into 800 ohm, about 0.5 V. LVT pair wide enough for a gain
+* of about 2.5 at 4.5 GHz from the 0.25 V the swap may pass at ss 85 C.
+XPAIR1P S1N SP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
+XPAIR1N S1P SN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
+XLOAD1P VDD S1P VSS sky130_fd_pr__res_high_po_1p41 l=2.27
+XLOAD1N VDD S1N VSS sky130_fd_pr__res_high_po_1p41 l=2.27
+XTAIL1A TAIL1 ENT NDRV VSS driver_unit4
+XTAIL1B TAIL1 ENT NDRV VSS driver_unit4
+
+* Stage 2: 1.07 mA into 500 ohm. Below this current stage 3 stops steering fully
+* and the settled swing at ss 85 C falls by a tenth.
+XPAIR2P S2N S1P TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=3 ad=3.09 as=3.09 pd=22.49 ps=22.49
+XPAIR2N S2P S1N TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=3 ad=3.09 as=3.09 pd=22.49 ps=22.49
+XLOAD2P VDD S2P VSS sky130_fd_pr__res_high_po_2p85 l=3.1
+XLOAD2N VDD S2N VSS sky130_fd_pr__res_high_po_2p85 l=3.1
+XTAIL2A TAIL2 ENT NDRV VSS driver_unit4
+XTAIL2B TAIL2 ENT NDRV VSS driver_unit4
+XTAIL2C TAIL2 ENT NDRV VSS driver_unit4
+XTAIL2D TAIL2 ENT NDRV VSS driver_unit
+
+* Stage 3: 2.55 mA into 300 ohm, about 0.75 V on the output gates. The low load keeps
+* the follower gates' top near VDD at 4.5 GHz, which sets the headroom at 1.62 V.
+XPAIR3P S3N S2P TAIL3 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
+XPAIR3N S3P S2N TAIL3 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
+XLOAD3P VDD S3P VSS sky130_fd_pr__res_high_po_5p73 l=4
+XLOAD3N VDD S3N VSS sky130_fd_pr__res_high_po_5p73 l=4
+XTAIL3A TAIL3 ENO NDRV VSS driver_unit4
+XTAIL3B TAIL3 ENO NDRV VSS driver_unit4
+XTAIL3C TAIL3 ENO NDRV VSS driver_unit4
+XTAIL3D TAIL3 ENO NDRV VSS driver_unit4
+XTAIL3E TAIL3 ENO NDRV VSS driver_unit4
+XTAIL3F TAIL3 ENO NDRV VSS driver_unit4
+XTAIL3G TAIL3 ENO NDRV VSS driver_unit4
+XTAIL3H TAIL3 ENO NDRV VSS driver_unit
+XTAIL3I TAIL3 ENO NDRV VSS driver_unit
+XTAIL3J TAIL3 ENO NDRV VSS driver_unit
+
+* Output. Each follower pulls its output up from S3 of its own phase and each pull-down
+* pulls it down from the other phase, so the sink's current is steered through the
+* antenna. Followers sit in isolated p-wells in deep n-well with body on source.
+* They have no series switch: a 160 um one cost 36 mV at ss_cold and 0.9 pC of gate
+* charge a pulse, and the followers are in series with the sink's units, which are
+* off with ON, DRV or PDB low.
+XFOLLOWERP VDD S3P OUTP OUTP sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93  $ 3 mA at 0.8 V gate-source, ss 85 C
+XFOLLOWERN VDD S3N OUTN OUTN sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
+XPULLDOWNP OUTP S3N SINK VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03  $ 20 um lost 10% at ss 85 C
+XPULLDOWNN OUTN S3P SINK VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
+* Sink: 4.9 mA at tt, 60 units, for 300 mV at ss_cold and 250 mV at ss 85 C
+XSINKA SINK ENO NDRV VSS driver_unit4
+XSINKB SINK ENO NDRV VSS driver_unit4
+XSINKC SINK ENO NDRV VSS driver_unit4
+XSINKD SINK ENO NDRV VSS driver_unit4
+XSINKE SINK ENO NDRV VSS driver_unit4
+XSINKF SINK ENO NDRV VSS driver_unit4
+XSINKG SINK ENO NDRV VSS driver_unit4
+XSINKH SINK ENO NDRV VSS driver_unit4
+XSINKI SINK ENO NDRV VSS driver_unit4
+XSINKJ SINK ENO NDRV VSS driver_unit4
+XSINKK SINK ENO NDRV VSS driver_unit4
+XSINKL SINK ENO NDRV VSS driver_unit4
+XSINKM SINK ENO NDRV VSS driver_unit4
+XSINKN SINK ENO NDRV VSS driver_unit4
+XSINKO SINK ENO NDRV VSS driver_unit4
+
+* wire and well loads, estimated
+CWIRES1P S1P VSS 2f
+CWIRES1N S1N VSS 2f
+CWIRETAIL1 TAIL1 VSS 2f
+CWIRES2P S2P VSS 2f
+CWIRES2N S2N VSS 2f
+CWIRETAIL2 TAIL2 VSS 2f
+CWIRES3P S3P VSS 4f
+CWIRES3N S3N VSS 4f
+CWIRETAIL3 TAIL3 VSS 2f
+CWIRESINK SINK VSS 4f
+CWELLP OUTP VDD 20f
+CWELLN OUTN VDD 20f
 CWIREOUTP OUTP VSS 10f
 CWIREOUTN OUTN VSS 10f
+CWIREENT ENT VSS 10f
+CWIREENO ENO VSS 20f
 .ends
