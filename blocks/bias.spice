@@ -44,7 +44,10 @@ xnscl_clamp NSCL pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * A kit poly resistor of the loads' kind feeds the diode, so a tail's current times a
 * poly load holds over the resistor corners; the stage swings follow VDD - VGS.
 * The drive unit is a switch nfet_01v8 W=1 L=0.15 above a tail nfet_01v8 W=2 L=0.15 on
-* NDRV, about 70 uA at tt with 0.35 V on its drain. The diode is half a unit, about 2 pJ a pulse.
+* NDRV: 82, 66 and 102 uA at tt, ss_cold and ff_hot with 0.35 V on its drain, 20 to 25%
+* less at 0.2 V. The diode is half a unit, 2.0 pJ of a 25 ns PDB window at tt with the
+* driver's and the taps' 128 units on NDRV. Those units' gates are NDRV's only
+* decoupling: each pF more costs 1.7 pJ a pulse to charge from 0 V.
 xdrive_switch drive_top pdb_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdrive drive_top NDRV VSS sky130_fd_pr__res_high_po_1p41 l=80
 xdrive_series NDRV PDB drive_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

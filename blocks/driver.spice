@@ -17,19 +17,19 @@ XUNIT4 DRAIN EN NDRV VSS driver_unit
 
 * Kick compensator: gate on NDRV, channel on a node that falls as a group of units
 * turns on. It takes back the charge that the units' tail gates give to NDRV when
-* their drains rise, so the ON edge moves NDRV less. Each one matches about six units.
+* their drains rise, so the ON edge moves NDRV less; one serves five to eight units.
 .subckt driver_kick NODE NDRV VSS
 XCAP NODE NDRV NODE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 .subckt driver VDD VSS SP SN ON DRV PDB NDRV OUTP OUTN
 
-* Enables. ENT runs stages 1 and 2 whenever ON and PDB are high, so the ring's
-* load is the same in trim mode. ENO runs stage 3 and the output sink only with DRV
+* Enables. ENT runs stages 1 and 2 whenever ON and PDB are high, so the tap sees the
+* same load in trim mode as in a pulse. ENO runs stage 3 and the output sink only with DRV
 * as well: with stage 3 idle both follower gates sit at VDD, the outputs float up
 * together and carry no current, so trim mode and ON low need no output switch.
-* ON reaches the tails in two gates, as in the core, so the driver stops when the
-* carrier stops.
+* ON reaches stages 1 and 2 in two gates and stage 3 and the sink in four, close to
+* the core's own delay, so the driver starts and stops with the carrier.
 XENTBP1 ENTB ON VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small pin load
 XENTBP2 ENTB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XENTBN1 ENTB ON ENTBM VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -71,8 +71,8 @@ XKICKO10 ENOL NDRV VSS driver_kick
 XKICKO11 ENOL NDRV VSS driver_kick
 XKICKO12 ENOL NDRV VSS driver_kick
 
-* Stage 1: 0.66 mA at tt into 800 ohm, about 0.5 V. LVT pair wide enough for a gain
-* of about 2.5 at 4.5 GHz from the 0.25 V the swap may pass at ss 85 C.
+* Stage 1: 0.66 mA at tt into 800 ohm, about 0.5 V. A 12 um LVT pair gives a gain of
+* about 2 at 4.5 GHz; at 4 um it was 1.2 and the chain lost the swing at ss 85 C.
 XPAIR1P S1N SP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
 XPAIR1N S1P SN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
 XLOAD1P VDD S1P VSS sky130_fd_pr__res_high_po_1p41 l=2.27
@@ -80,8 +80,8 @@ XLOAD1N VDD S1N VSS sky130_fd_pr__res_high_po_1p41 l=2.27
 XTAIL1A TAIL1 ENT NDRV VSS driver_unit4
 XTAIL1B TAIL1 ENT NDRV VSS driver_unit4
 
-* Stage 2: 1.07 mA into 500 ohm. Below this current stage 3 stops steering fully
-* and the settled swing at ss 85 C falls by a tenth.
+* Stage 2: 1.07 mA into 500 ohm. With 8 units stage 3 no longer steered fully and the
+* settled swing at ss 85 C fell by 7%.
 XPAIR2P S2N S1P TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=3 ad=3.09 as=3.09 pd=22.49 ps=22.49
 XPAIR2N S2P S1N TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=3 ad=3.09 as=3.09 pd=22.49 ps=22.49
 XLOAD2P VDD S2P VSS sky130_fd_pr__res_high_po_2p85 l=3.1
@@ -114,9 +114,9 @@ XTAIL3J TAIL3 ENO NDRV VSS driver_unit
 * They have no series switch: a 160 um one cost 36 mV at ss_cold and 0.9 pC of gate
 * charge a pulse, and the followers are in series with the sink's units, which are
 * off with ON, DRV or PDB low.
-XFOLLOWERP VDD S3P OUTP OUTP sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93  $ 3 mA at 0.8 V gate-source, ss 85 C
+XFOLLOWERP VDD S3P OUTP OUTP sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93  $ 3 mA at about 0.8 V gate-source at ss
 XFOLLOWERN VDD S3N OUTN OUTN sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
-XPULLDOWNP OUTP S3N SINK VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03  $ 20 um lost 10% at ss 85 C
+XPULLDOWNP OUTP S3N SINK VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03  $ 20 um left the sink deeper in triode
 XPULLDOWNN OUTN S3P SINK VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
 * Sink: 4.9 mA at tt, 60 units, for 300 mV at ss_cold and 250 mV at ss 85 C
 XSINKA SINK ENO NDRV VSS driver_unit4
