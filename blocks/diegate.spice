@@ -10,7 +10,7 @@
 XBIAS VDD VSS IREF PDB NBIAS NCAS NSCL NDRV bias
 XTRIMDAC VDD VSS NBIAS NCAS PDB D0 D1 D2 D3 D4 D5 D6 ITRIM trimdac
 XCORE VDDCORE VSS ITRIM NDRV ON INV SP SN CP CN core
-XDRIVER VDDDRIVER VSS SP SN DRV PDB OUTP OUTN driver
+XDRIVER VDDDRIVER VSS SP SN ON DRV PDB NDRV OUTP OUTN driver
 XPRESCALER VDD VSS CP CN PEN NSCL DIV prescaler
 
 * separate supply branches, so the driver's current does not move the ring's supply
