@@ -342,6 +342,37 @@ while i < ib
   let i = i + 1
 end
 let cycles = lobes/2
+* the same count at the input, so that every half-cycle the driver receives is accounted for
+let inmax = 0
+let i = ia
+while i < ib
+  if abs(input[i]) gt inmax
+    let inmax = abs(input[i])
+  end
+  let i = i + 1
+end
+let inlobes = 0
+let lobe = 0
+let i = ia
+while i < ib
+  if input[i] ge 0.3*inmax
+    if lobe ne 1
+      let inlobes = inlobes + 1
+      let lobe = 1
+    end
+  end
+  if input[i] le -0.3*inmax
+    if lobe ne -1
+      let inlobes = inlobes + 1
+      let lobe = -1
+    end
+  end
+  let i = i + 1
+end
+let input_cycles = inlobes/2
+* the driver's supply at its pin, lowest in window 1
+meas tran vdddrivermin min v(vdddriver) from=$&ton1 to=$&toff1
+let supply_drop_mv = 1000*(2*half - vdddrivermin)
 * antenna duty: positive part of each period between rising crossings, then the median
 let count = 0
 let dutylist = vector(100)
@@ -483,6 +514,7 @@ echo "stand_in_gain = $gainnow"
 echo "input_peak_mv = $&input_peak_mv"
 echo "peak_diff_mv = $&peak_diff_mv"
 echo "settled_peak_mv = $&settled_peak_mv"
+echo "input_cycles = $&input_cycles"
 echo "cycles = $&cycles"
 echo "input_duty_percent = $&input_duty_percent"
 echo "duty_percent = $&duty_percent"
@@ -494,6 +526,7 @@ echo "pulse_charge_pc = $&pulse_charge_pc"
 echo "trim_charge_pc = $&trim_charge_pc"
 echo "off_charge_pc = $&off_charge_pc"
 echo "idle_ua = $&idle_ua"
+echo "supply_drop_mv = $&supply_drop_mv"
 echo "ndrv_mv = $&ndrv_mv"
 echo "ndrv_settle_ns = $&ndrv_settle_ns"
 echo "ndrv_kick_mv = $&ndrv_kick_mv"
