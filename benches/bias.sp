@@ -76,8 +76,9 @@ CLOADCN CN VSS 15f
 
 * The ring's tail current is read as the current of the core's supply branch,
 * (v(VDD) - v(VDDCOREIN)) / 0.3 ohm: both tails plus the ring's buffers and its
-* reference diode. The tail devices sit inside the core, whose instance names
-* the sign-off tool may renumber, so their own currents are not used.
+* reference diode, and the carrier stages' tails on NDRV, so NDRV's settling counts
+* too. The tail devices sit inside the core, whose instance names the sign-off
+* tool may renumber, so their own currents are not used.
 .save v(pdb) v(cp) v(vdd) v(vddcorein)
 
 .control

@@ -11,7 +11,7 @@ The ring starts from a frozen state. While ON is low each stage holds OUT = 0 wi
           +--------+  NBIAS,NCAS  +-----------+  ITRIM  +---------------------+
           |  bias  |------------->|  trimdac  |-------->| core                |
           +--------+              +-----------+         |  ring --RP/RN--> swap --SP/SN--+
-              | NSCL                                    |   |                 |          |
+              | NSCL    NDRV to the core and the driver |   |                 |          |
               v                                         +---|-----------------+          v
           +-----------+   CP/CN                             |                      +----------+
    PEN -->| prescaler |<------------------------------------+               DRV -->|  driver  |--> OUTP
@@ -25,7 +25,7 @@ The ring starts from a frozen state. While ON is low each stage holds OUT = 0 wi
 | Pin | Direction | Meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
-| IREF | in | 10 uA sunk from the microcontroller's bias, enabled with PDB |
+| IREF | in | 10 uA sunk from the microcontroller's bias, enabled with PDB, within 5% over process, supply and temperature (ss_cold runs at 9.5 uA, ff_hot at 10.5 uA) |
 | PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON |
 | ON | in | pulse window, 3.0 ns high for a pulse |
 | DRV | in | output stage enable; follows ON in mission mode, low in trim mode |
@@ -41,13 +41,12 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 
 | Block | File | Job |
 |---|---|---|
-| bias | `bias.spice` | cascoded NMOS mirror from IREF; NBIAS and NCAS for the DAC, NSCL for the prescaler; PDB low opens every branch |
+| bias | `bias.spice` | cascoded NMOS mirror from IREF; NBIAS and NCAS for the DAC, NSCL for the prescaler; NDRV for the carrier path's tails, from a kit poly resistor into a diode, so a stage's current times its poly load holds over the resistor corners; PDB low opens every branch |
 | trimdac | `trimdac.spice` | ITRIM = base + code x LSB (0.25 uA); 127 repeated unit sources grouped 1 to 64 with a shared cascode and steering per bit |
-| ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS loads behind drain switches, their gate set by a replica loop so that the swing does not follow ITRIM), the frozen-state clamps, one CML tap per stage, a clock buffer to CP/CN and the converter to RP/RN |
-| converter | `converter.spice` | two resistor-loaded pairs, each output AC-coupled into an inverter chain biased from an inverter replica; off, with RP = RN = 0, while ON is low |
-| swap | `swap.spice` | crossed transmission gates for BPSK; INV is latched while ON is high |
+| ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS loads behind drain switches, their gate set by a replica loop so that the swing does not follow ITRIM), the frozen-state clamps, one CML tap per stage with poly loads on NDRV tails, two CML gain stages from stage B's tap to RP/RN, and a clock buffer to CP/CN; RP = RN = VDD and no path current while ON is low |
+| swap | `swap.spice` | crossed transmission gates for BPSK on RP/RN's CML levels near VDD, where the PMOS carries the carrier; INV is latched while ON is high |
 | core | `core.spice` | ring and swap, the block to be drawn |
-| driver | `driver.spice` | six-stage taper per side into an NMOS follower and NMOS pull-down per output, 100 ohm; DRV low holds both outputs low while the taper still switches |
+| driver | `driver.spice` | three CML stages of rising current (about 0.66, 1.07 and 2.55 mA at tt) on kit poly loads and NDRV tails, into an NMOS push-pull per output (LVT follower with its body on its source, pull-down on the opposite phase, on a common sink), 100 ohm; the first two stages run while ON and PDB are high, the last stage and the sink only with DRV as well, so in trim mode the outputs rest together and carry no current |
 | prescaler | `prescaler.spice` | SCL divide-by-2, SCL-to-CMOS converter, five TSPC divide-by-2 stages; PEN low clamps every node |
 | headers | `headers.spice` | PDB-gated PMOS switches (L=0.18) on the core's and the driver's supply branches, so their leakage stays out of the standby power |
 
@@ -55,7 +54,7 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 
 All figures below come from transistor-level schematics with junction areas and estimated wire loads; no block is drawn yet, so nothing here is from an extracted layout, and the model is not built. Each figure names the run that made it.
 
-The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp` through `signoff sim` at the sign-off corners, an ideal ITRIM sink at the currents of codes 0, 64 and 127, converter and prescaler inputs as capacitors), schematic. Each cell gives the frequency with ON held high once the swing loop has settled (50 to 60 ns after ON), then the mean frequency inside a 3 ns ON window:
+The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp` through `signoff sim` at the sign-off corners, an ideal ITRIM sink at the currents of codes 0, 64 and 127, the taps' loads and prescaler inputs as capacitors), schematic. Each cell gives the frequency with ON held high once the swing loop has settled (50 to 60 ns after ON), then the mean frequency inside a 3 ns ON window:
 
 | Corner | Code 0 (75 uA) | Code 64 (91 uA) | Code 127 (107 uA) |
 |---|---|---|---|
