@@ -108,11 +108,10 @@ carries it.
    * - DR12
      - Inverters at a small-swing carrier drop cycles.
      - serious
-     - A CML tap per stage; a converter of two resistor-loaded pairs, each
-       output AC-coupled into an inverter biased from an inverter replica, off
-       with both outputs low while ON is low. At tt the keyed pulses carry the
-       carrier to the antenna; at ss 1.62 V 0 C no carrier passes. *Open.*
-     - macro bench (function_typical); converter and driver benches;
+     - No inverter carries the carrier: CML taps with gain, two gain stages to
+       RP/RN and a CML driver chain (DR20). The keyed pulses at tt carry the
+       ring's carrier to the antenna (macro bench).
+     - macro bench (function_typical); core carrier and driver benches;
        function_corners.
    * - DR13
      - The DAC's matched gates made the bias the largest energy term.
@@ -161,11 +160,10 @@ carries it.
    * - DR18
      - The suggested converters miss a 50% duty cycle at ss_cold.
      - moderate
-     - The converter biases its first inverters from an inverter replica
-       through AC coupling. RP's duty is 48% at tt and 49% at ff_hot on the
-       ring-and-converter bench, and there is no carrier at ss 1.62 V 0 C;
-       see the failure note on the converter. *Open.*
-     - converter bench at three corners; function_corners.
+     - No converter is left in the pulse path (DR20). RP/RN's duty is 48 to
+       52% at every sign-off corner and crossing, codes 0 and 127.
+     - core carrier bench (``signoff sim benches/blocks/blocks.toml
+       core_carrier``) at the corners and crossings.
    * - DR19
      - Clamped nodes carry the loads' leakage at ff_hot.
      - moderate
@@ -194,6 +192,29 @@ carries it.
      - IREF has no stated tolerance, and the trim range has almost none to
        spare.
      - serious
-     - Not built: no bench varies IREF yet, and the pin table carries no
-       tolerance. *Open.*
-     - pending: centre_error_mhz at both IREF limits at the extreme corners.
+     - IREF is 10 uA within 5%; ss_cold runs at 9.5 uA and ff_hot at 10.5 uA,
+       and every bench takes IREF from the corner. The trim range itself is
+       still short (DR1, R2). *Open.*
+     - every row at ss_cold and ff_hot.
+   * - DR20
+     - A CMOS path from the ring to the antenna fails at ss 1.62 V.
+     - serious
+     - Current-mode to the antenna: taps and gain stages on kit poly loads and
+       NDRV tails, the swap on CML levels, a three-stage CML chain into NMOS
+       push-pull outputs. NDRV is a poly resistor's current, so swings hold
+       over the resistor corners.
+     - core carrier and driver benches at the corners and crossings;
+       differential_peak; carrier rows (``signoff/carrier.toml``).
+   * - DR21
+     - A transmission gate at mid-supply barely conducts at ss 1.62 V.
+     - serious
+     - The swap's gates sit on RP/RN near VDD, 8 um PMOS and minimum NMOS;
+       SP - SN keeps 0.38 V at ss_cold and 0.34 V at the worst crossing.
+     - core carrier bench; bpsk_opposition and differential_peak at ss_cold.
+   * - Carrier at the crossings
+     - The CMOS converter lost the carrier at tt 1.62 V, ff 85 C with
+       passives high and ss with passives low; no bench ran those crossings.
+     - serious
+     - Current-mode path (DR20); the settled pulses now carry every cycle of
+       the ring. *Open* for the ring's speed and the bias's start-up.
+     - carrier rows, ``signoff/carrier.toml``.

@@ -101,8 +101,9 @@ On a fresh machine these two commands do all the set-up, the first installing th
 | `make spectrum` | prints the -10 dB bandwidth, the first sidelobe and the BPSK phase error of that record |
 | `make test` | runs the pytest suite |
 | `make signoff` | `signoff run signoff/diegate.toml` |
+| `signoff run signoff/carrier.toml` | the whole macro's carrier at the antenna at tt, at typical process on 1.62 V over temperature and at the passive crossings, settled and 20 ns after PDB; CI runs it beside `signoff/diegate.toml` |
 | `make ring` | the ring's frequency at codes 0, 64 and 127 at the three corners |
-| `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` | a block's own bench (ring, prescaler, driver, trimdac, itrim, hysteresis, modes) at a sign-off corner or one of the crossings of `doc/crossings.md`; CI does not run these |
+| `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` | a block's own bench (ring, core_carrier, prescaler, driver, trimdac, itrim, hysteresis, settle, modes) at a sign-off corner or one of the crossings of `doc/crossings.md`; CI does not run these |
 | `make trim`, `make layout`, `make extract`, `make model-check` | not built yet; they stop with a message |
 
 CORNER is the process (tt, ss or ff). `make pulse` runs through `signoff sim` at that process's sign-off corner (tt, ss_cold or ff_hot), with its resistors and capacitors, at the corner's supply and temperature unless VDD or TEMP is given, so a user's figures come from the same models as the sign-off.

@@ -44,24 +44,61 @@ The held ring stops at ff 1.62 V 85 C at both codes, and at ss_hot and code 0 it
 
 Before the converter's inverters were resized, DIV also stopped at ss_cold (failure note on the prescaler at ss_cold). With the resistors and capacitors low at ss_cold the SCL swing is too small for the converter; `signoff/pending` lists it.
 
-## Swap and driver
+## Carrier path in the core
 
-`signoff sim benches/blocks/blocks.toml driver --corner CORNER --at duty=D`, RP and RN from two inverters with a set duty, through the swap and the driver into the antenna. Carrier cycles in the 3 ns window and the differential peak, at RP duties of 45, 50 and 55%:
+`signoff sim benches/blocks/blocks.toml core_carrier --corner CORNER --at code=N`, the core behind the real bias and trim DAC, one 3 ns window per INV value, SP/SN loaded with the driver's first pair. The supply and temperature crossings of typical process run as `--corner tt --at vdd=1.62 --at temp=T`, and ss at 1.8 V 27 C with the passives low as `--corner ss_cold_passives_low --at vdd=1.8 --at temp=27`. Each cell gives the ring's frequency, the largest SP - SN, and the smallest half-cycle after the first, at codes 0 and 127. Every half-cycle of stage B reaches SP/SN in every case, at a duty of 48 to 52%, and the two INV values differ by 2.7 mV at most.
 
-| Corner | 45% | 50% | 55% |
+| Corner | Code 0 | Code 127 |
+|---|---|---|
+| tt | 2600 MHz, 465 / 398 mV | 3867 MHz, 464 / 314 mV |
+| ss_cold | 1583 MHz, 379 / 353 mV | 2259 MHz, 379 / 319 mV |
+| ff_hot | 5014 MHz, 545 / 252 mV | 6753 MHz, 542 / 163 mV |
+| ss_hot | 2010 MHz, 377 / 322 mV | 2817 MHz, 376 / 267 mV |
+| ff_cold | 4526 MHz, 548 / 374 mV | 6342 MHz, 545 / 279 mV |
+| ff_hot_low_supply | 3295 MHz, 372 / 234 mV | 4760 MHz, 371 / 154 mV |
+| ss_cold_passives_low | 1590 MHz, 343 / 322 mV | 2307 MHz, 343 / 295 mV |
+| ff_hot_passives_high | 4966 MHz, 584 / 271 mV | 6732 MHz, 579 / 171 mV |
+| tt 1.62 V 0 C | 1811 MHz, 375 / 345 mV | 2697 MHz, 374 / 306 mV |
+| tt 1.62 V 27 C | 1982 MHz, 375 / 339 mV | 3028 MHz, 374 / 283 mV |
+| tt 1.62 V 85 C | 2423 MHz, 374 / 306 mV | 3475 MHz, 373 / 234 mV |
+| ss 1.8 V 27 C, passives low | 2155 MHz, 431 / 387 mV | 3117 MHz, 430 / 328 mV |
+
+Where the ring runs above about 5 GHz the smallest half-cycle falls to 0.15 to 0.17 V, since the gain stages lose gain there and the ring's own swing decays within the window. The ring's frequencies are those of the trim DAC's current at each corner (ITRIM's spread, `signoff/pending`).
+
+## Driver
+
+`signoff sim benches/blocks/blocks.toml driver --corner CORNER --at peak=P --at duty=D`, a stand-in tap and swap at a set SP - SN peak (0.25, 0.3 and 0.4 V) and duty (45, 50 and 55%) into the driver behind its header, with the real bias for NDRV. Each cell gives the differential peak at the antenna over the nine inputs, the smallest settled lobe at 50% duty, and the driver's charge per pulse at 0.3 V and 50%. Every case carries 13 to 14 cycles, and with DRV low and ON high the antenna stays within 3.5 mV.
+
+| Corner | Peak | Settled lobe | Charge |
 |---|---|---|---|
-| tt | 13.5, 462 mV | 13.5, 460 mV | 13.5, 463 mV |
-| ss_cold | 0.5 (a step) | 0 | 0 |
-| ff_hot | 13.5, 533 mV | 13.5, 533 mV | 13.5, 533 mV |
-| ss_hot | 0.5 (a step) | 0 | 0 |
-| ff_cold | 13.5, 623 mV | 13.5, 618 mV | 13.5, 622 mV |
-| ff_hot_low_supply | 1 | 13.5, 371 mV | 0.5 |
+| tt | 428 to 443 mV | 422 to 427 mV | 28.7 pC |
+| ss_cold | 328 to 332 mV | 305 to 306 mV | 20.8 pC |
+| ff_hot | 519 to 547 mV | 503 to 518 mV | 37.8 pC |
+| ss_hot | 294 to 307 mV | 262 to 267 mV | 19.8 pC |
+| ff_cold | 578 to 598 mV | 562 to 568 mV | 39.4 pC |
+| ff_hot_low_supply | 316 to 341 mV | 314 to 324 mV | 25.4 pC |
+| ss_cold_passives_low | 322 to 330 mV | 305 to 307 mV | 23.8 pC |
+| ff_hot_passives_high | 503 to 532 mV | 484 to 494 mV | 32.1 pC |
+| tt 1.62 V 0 C | 356 to 361 mV | 333 to 335 mV | 23.2 pC |
+| tt 1.62 V 27 C | 345 to 352 mV | 320 to 324 mV | 22.9 pC |
+| tt 1.62 V 85 C | 313 to 331 mV | 290 to 297 mV | 22.2 pC |
 
-The passive crossings repeat their process corners, since the swap and the driver hold no kit resistors or capacitors. At ss 1.62 V the swap's gates barely conduct at mid-supply (failure note on the swap's gates at ss 1.62 V); `signoff/pending` lists it (driver-peak).
+The driver roughly doubles a duty error, so at 45 or 55% the short lobes settle at 206 mV at ss_hot. The first half-cycle at tt and the ss corners arrives before the last stage and the sink are on, four gates from ON. The ON edge kicks NDRV by 20 to 49 mV for about 50 ps (failure note on the ON edge's kick on NDRV).
 
-## Converter
+## Whole macro
 
-From the converter's bench behind the drain-switched ring (`benches/blocks/converter_duty.sp`, code 64, 3 ns window, run in plain ngspice with the corner sections of `benches/blocks/corners.lib`), RP / RN duty: 23 / 28% at ff 1.62 V 85 C, 45 / 44% at ff 1.98 V 0 C, and no carrier at ss 1.62 V 85 C. The sign-off corners and the analysis are in the failure note on the converter's duty cycle.
+`signoff run signoff/carrier.toml` (in CI) keys one pulse from the powered operating point and one 20 ns after PDB rises, codes 0 and 127, at tt and at the crossings that lost the carrier with the CMOS converter. Carrier cycles at the antenna, settled / after the lead:
+
+| Corner | Code 0 | Code 127 |
+|---|---|---|
+| tt | 7.5 / 0.5 | 11 / 5.5 |
+| tt 1.62 V 0 C | 5 / 0.5 | 7.5 / 0.5 |
+| tt 1.62 V 27 C | 5.5 / 0.5 | 8.5 / 0 |
+| tt 1.62 V 85 C | 7 / 0.5 | 9.5 / 5 |
+| ff 1.98 V 85 C, passives high | 14.5 / 7 | 19 / 19 |
+| ss 1.8 V 27 C, passives low | 6.5 / 0.5 | 9 / 0.5 |
+
+Each settled pulse carries every cycle of the ring, whose frequency at these codes gives 5 to 19 cycles in 3 ns. After the 20 ns lead the ring's tail reference is still charging, so most pulses carry almost nothing (row bias_startup). The failure note on the carrier at the crossings gives the figures with the CMOS converter.
 
 ## Mode changes
 

@@ -25,15 +25,4 @@ The converter turned the ring's CML tap into CMOS through an AC-coupled gate res
 
 The carrier stays current-mode from the ring to the antenna, as the architecture's Carrier path section describes: CML taps with gain on kit poly loads, two gain stages to RP/RN near VDD, the swap's transmission gates on those CML levels, and in the driver a tapered CML chain into an NMOS push-pull output. Every tail of the path is a drive unit on NDRV, a current from a poly resistor of the loads' kind, so a stage's swing holds over the resistor corners and does not follow the code. The converter is gone.
 
-The same bench, with the current-mode path:
-
-| Corner | Code 0 | Code 127 |
-|---|---|---|
-| tt 1.8 V 27 C | 7.5 / 0.5 | 11 / 5.5 |
-| tt 1.62 V 0 C | 5 / 0.5 | 7.5 / 0.5 |
-| tt 1.62 V 27 C | 5.5 / 0.5 | 8.5 / 0.5 |
-| tt 1.62 V 85 C | 7 / 0.5 | 9.5 / 5 |
-| ff 1.98 V 85 C, passives high | 14.5 / 7 | 19 / 19 |
-| ss 1.8 V 27 C, passives low | 6.5 / 0.5 | 9 / 0.5 |
-
-Every settled pulse now carries the ring's carrier at the ring's own frequency, 1781 to 7015 MHz over these cases, so a count below 8 is a ring too slow for its code, not a lost cycle (the trim range and ITRIM's spread in `signoff/pending`). The pulses 20 ns after PDB still carry almost nothing where the ring has not started: the ring's tail reference is still charging when ON rises (row bias_startup).
+The same bench with the current-mode path is tabled in `doc/crossings.md` (Whole macro). Every settled pulse now carries the ring's carrier at the ring's own frequency, 1781 to 7015 MHz over these cases, so a count below 8 is a ring too slow for its code, not a lost cycle (the trim range and ITRIM's spread in `signoff/pending`). The pulses 20 ns after PDB still carry almost nothing where the ring has not started: the ring's tail reference is still charging when ON rises (row bias_startup).
