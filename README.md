@@ -66,23 +66,23 @@ The frequency rises with the code at every corner by 1.31 to 1.45 over the code 
 
 The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is 67.4 deg at tt, 56.7 deg at ss_cold and 73.4 deg at ff_hot. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
-The CI sign-off run (`.ci/run` on a clean clone, 2026-12-23, schematic, 15 minutes on 8 cores) gives:
+The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, schematic, 80 minutes on 8 cores, which other simulations shared for its first 40 minutes) gives:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| function errors | 0 | 12 | 15 | macro |
-| ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 2 | 44 and 56 | macro |
-| trim search, nominal | code 127, 4483.3 MHz | code 127, no frequency | code 0, 5563.5 MHz | pulse |
-| pulse's spectral peak | 2049 MHz | none | 2444 MHz | pulse |
-| differential peak | 434 mV | no carrier | 508 mV | pulse |
-| envelope rise90 | 1.33 ns | no carrier | 1.47 ns | pulse |
-| first sidelobe | -8.4 dBc | no carrier | -9.6 dBc | pulse |
-| replica loop phase margin | 67.4 deg | 56.7 deg | 73.4 deg | stability |
-| bias settling, code 0 / 127 | 103 / 66 ns | 201 / 156 ns | no ring cycles at code 0 | bias |
-| standby power | 0.025 uW | 0.023 uW | 1.43 uW | standby |
-| energy per pulse | 141.6 pJ | | | energy |
+| function errors | 0 | 8 | 7 | macro |
+| ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 0 | 52 and 64 | macro |
+| trim search, nominal | code 127, 4334.0 MHz | code 127, no frequency | code 0, 5661.3 MHz | pulse |
+| pulse's spectral peak | 1802 MHz | no carrier above 1 GHz | 2692 MHz | pulse |
+| differential peak | 449 mV | no carrier above 1 GHz | 554 mV | pulse |
+| envelope rise90 | 0.81 ns | no carrier above 1 GHz | 0.72 ns | pulse |
+| first sidelobe | -8.2 dBc | no carrier above 1 GHz | -8.4 dBc | pulse |
+| replica loop phase margin | 65.5 deg | 55.6 deg | 72.3 deg | stability |
+| bias settling, code 0 / 127 | 80 / 49 ns | 185 / 133 ns | no ring cycles at code 127 | bias |
+| standby power | 0.026 uW | 0.022 uW | 1.42 uW | standby |
+| energy per pulse | 150.8 pJ | | | energy |
 
-So `function_typical`, `standby_power` and `replica_stability` are met on the schematic, and both planted faults are caught. ITRIM moves 3.6 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`: 67.2 and 97.6 uA at codes 0 and 127 at tt, 38.0 and 54.4 at ss_cold, 137.8 and 203.2 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot; no carrier reaches the antenna at ss_cold, where neither the converter nor the swap's gates pass it; and the pulses, 20 ns after PDB, start before the bias has settled. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
+So `function_typical`, `standby_power` and `replica_stability` are met on the schematic, and both planted faults are caught. The carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`): at ss_cold the macro's keyed pulses carry 4.5 to 5 cycles of a ring at half its tt frequency. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and the pulses, 20 ns after PDB, start before the ring's tail reference has settled, which at ss_cold leaves the ring unstarted. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 
