@@ -1,7 +1,7 @@
 * diegate driver: tapered CML chain and NMOS push-pull output into the 100 ohm antenna
 
-* Drive unit: every tail in the carrier path is built from this cell, repeated
-* switch above the tail, so the tail's gate stays on NDRV and recovers at once
+* Drive unit, the same devices as the ring's carrier tail unit and the bias's NDRV
+* reference. The switch sits above the tail, so the tail's gate stays on NDRV.
 .subckt driver_unit DRAIN EN NDRV VSS
 XSWITCH DRAIN EN MID VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTAIL MID NDRV VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
