@@ -46,8 +46,8 @@ xnscl_clamp NSCL pdb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * The drive unit is a switch nfet_01v8 W=1 L=0.15 above a tail nfet_01v8 W=2 L=0.15 on
 * NDRV: 81, 64 and 100 uA at tt, ss_cold and ff_hot with 0.35 V on its drain, 20 to 25%
 * less at 0.2 V. The diode is half a unit, 2.0 pJ of a 25 ns PDB window at tt with the
-* driver's and the taps' 128 units on NDRV. Those units' gates are NDRV's only
-* decoupling: each pF more costs 1.7 pJ a pulse to charge from 0 V.
+* driver's 112 units and the core's 14 on NDRV. Their gates and the core's 0.29 pF MIM
+* are NDRV's decoupling: each pF more costs 1.7 pJ a pulse to charge from 0 V.
 xdrive_switch drive_top pdb_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L: at 0.15 it leaked 95 nA at ff_hot
 xrdrive drive_top NDRV VSS sky130_fd_pr__res_high_po_1p41 l=78
 xdrive_series NDRV PDB drive_mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

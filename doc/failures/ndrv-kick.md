@@ -1,6 +1,6 @@
 # The ON edge kicks NDRV
 
-NDRV carries the gates of 128 drive units: 112 in the driver and 16 under the core's taps. Each unit's switch sits above its tail, so while ON is low the tail pulls its own drain to VSS, and when the switch closes the drain rises to 0.2 to 0.6 V. The tail leaves triode for saturation and its gate gives 0.15 to 0.37 fC back to NDRV (single-unit runs, rising with the drain voltage and from ss to ff). With about 0.45 pF on NDRV, all of it unit gates, the driver's first cut moved NDRV by 50 to 65 mV at each ON edge and held it 15 to 20 mV high through the pulse, about a tenth more tail current.
+NDRV carries the gates of 126 drive units: 112 in the driver and 14 in the core's carrier stages, for which the driver's bench hangs 16. Each unit's switch sits above its tail, so while ON is low the tail pulls its own drain to VSS, and when the switch closes the drain rises to 0.2 to 0.6 V. The tail leaves triode for saturation and its gate gives 0.15 to 0.37 fC back to NDRV (single-unit runs, rising with the drain voltage and from ss to ff). With about 0.45 pF on NDRV, all of it unit gates, the driver's first cut moved NDRV by 50 to 65 mV at each ON edge and held it 15 to 20 mV high through the pulse, about a tenth more tail current.
 
 ## Attempts
 
@@ -22,4 +22,4 @@ The sink's and stage 3's tail nodes idle near 1.3 to 1.6 V, since with ON low th
 
 ## Where it stands
 
-Averaged over one carrier period, the ON edge moves NDRV by 10 to 16 mV; the raw peaks are 25 to 35 mV for about 50 ps, over the 20 mV limit. The core's 16 units kick NDRV by about 10 mV on their own and need their own compensators. A cure for the rest would keep the tail nodes near their operating point while ON is low without a current path, or drive the switches' gates to about 1 V so that no unit's drain can rise above its working level.
+Averaged over one carrier period, the ON edge moves NDRV by 10 to 16 mV; the raw peaks are 25 to 35 mV for about 50 ps, over the 20 mV limit. The core's 14 units kick NDRV by about 10 mV on their own (9 to 21 mV behind its 0.29 pF MIM, on the core carrier bench) and have no compensators. A cure for the rest would keep the tail nodes near their operating point while ON is low without a current path, or drive the switches' gates to about 1 V so that no unit's drain can rise above its working level.
