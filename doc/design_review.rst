@@ -218,3 +218,9 @@ carries it.
      - Current-mode path (DR20); the settled pulses now carry every cycle of
        the ring. *Open* for the ring's speed and the bias's start-up.
      - carrier rows, ``signoff/carrier.toml``.
+   * - INV on a junction
+     - INV high with PDB low fed the gated core through a PMOS junction,
+       past the standby limit, and moved the INV 1 pulse's phase.
+     - serious
+     - INV drives gates only.
+     - rows standby_pin_states and bpsk_after_power_down.

@@ -235,8 +235,29 @@ def bpsk_error_deg(pulses):
 
 
 def measure_record(path, data):
-    time, diff, on = load_record(path)
-    pulses = split_pulses(time, diff, on, data, path)
+    return measure_records([path], data)
+
+
+def measure_records(paths, data):
+    """Figures over the pulses of every record in order, DATA values taken in the same order."""
+    pulses = []
+    for position, path in enumerate(paths):
+        time, diff, on = load_record(path)
+        remaining = data[len(pulses):]
+        if position < len(paths) - 1:
+            # every ON pulse of a record before the last takes a DATA value
+            swing = on.max() - on.min()
+            count = len(crossings(time, on, on.min() + swing / 2, rising=True)) if swing >= 0.1 else 0
+            if count > len(remaining):
+                raise MeasureError(f"{path}: {count} ON pulses, {len(remaining)} DATA values left for it")
+            remaining = remaining[:max(count, 1)]
+        if not remaining:
+            raise MeasureError(f"{path}: no DATA value left for this record")
+        for pulse in split_pulses(time, diff, on, remaining, path):
+            pulse.number = len(pulses) + 1
+            pulses.append(pulse)
+    if len(pulses) < len(data):
+        raise MeasureError(f"{len(pulses)} ON pulses in {len(paths)} records, {len(data)} DATA values given")
     for pulse in pulses:
         spectral_figures(pulse)
         rise_figures(pulse)
@@ -288,6 +309,8 @@ def arguments(program, description, argv, signoff):
     parser.add_argument("--data", default="1,0", help="DATA value of each pulse in order (default 1,0)")
     if signoff:
         parser.add_argument("--signoff", action="store_true", help="read $SIGNOFF_DIR/pulse.raw")
+        parser.add_argument("--records", default="pulse.raw",
+                            help="with --signoff, comma-separated records in $SIGNOFF_DIR, read in order")
     options = parser.parse_args(argv)
 
     if signoff and options.signoff:
@@ -296,10 +319,13 @@ def arguments(program, description, argv, signoff):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("--signoff needs SIGNOFF_DIR in the environment")
-        options.raw = os.path.join(folder, "pulse.raw")
+        names = [name for name in options.records.split(",") if name]
+        if not names:
+            raise MeasureError(f"--records names no record, got {options.records!r}")
+        return [os.path.join(folder, name) for name in names], parse_data(options.data)
     if not options.raw:
         raise MeasureError("no raw file given")
-    return options.raw, parse_data(options.data)
+    return [options.raw], parse_data(options.data)
 
 
 def run(program, body, argv):
@@ -317,8 +343,8 @@ def run(program, body, argv):
 
 
 def pulse_figures(argv):
-    raw, data = arguments("measure.pulse", "Pulse bench figures from an ngspice record.", argv, signoff=True)
-    return figure_lines(measure_record(raw, data))
+    paths, data = arguments("measure.pulse", "Pulse bench figures from ngspice records.", argv, signoff=True)
+    return figure_lines(measure_records(paths, data))
 
 
 if __name__ == "__main__":

@@ -8,11 +8,11 @@ from measure.pulse import arguments, measure_record, run
 
 
 def summary(argv):
-    raw, data = arguments("measure.spectrum", "Spectrum summary of an ngspice pulse record.", argv, signoff=False)
-    record = measure_record(raw, data)
+    paths, data = arguments("measure.spectrum", "Spectrum summary of an ngspice pulse record.", argv, signoff=False)
+    record = measure_record(paths[0], data)
 
     lines = [
-        raw,
+        paths[0],
         "",
         "pulse  DATA  centre (MHz)  -10 dB bandwidth (MHz)  first sidelobe (dBc)",
     ]

@@ -84,3 +84,28 @@ def test_signoff_without_run_folder_fails():
     result = command("measure.pulse", "--signoff", environment=environment)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# two records, one pulse each, as the polarity pair writes them
+
+@pytest.fixture
+def record_pair(tmp_path):
+    pulse_record(tmp_path / "one.raw", [gated_sine()])
+    pulse_record(tmp_path / "zero.raw", [gated_sine(phase_deg=185.0)])
+    return tmp_path
+
+
+def test_pulse_signoff_reads_records_in_order(record_pair):
+    environment = dict(os.environ, SIGNOFF_DIR=str(record_pair))
+    result = command("measure.pulse", "--signoff", "--records", "one.raw,zero.raw", environment=environment)
+    assert result.returncode == 0, result.stderr
+    assert "bpsk_error_deg = 5.0" in result.stdout
+
+
+@pytest.mark.parametrize("records", ["one.raw,missing.raw", "one.raw", ","])
+def test_pulse_signoff_records_that_cannot_serve_fail(record_pair, records):
+    environment = dict(os.environ, SIGNOFF_DIR=str(record_pair))
+    result = command("measure.pulse", "--signoff", "--records", records, environment=environment)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error:" in result.stderr

@@ -5,7 +5,7 @@ import pytest
 from scipy import optimize, stats
 
 from conftest import CHANNEL_HZ, gated_sine, gated_sine_figures, pulse_record, ramped_square
-from measure.pulse import ENVELOPE_HALF_BAND_HZ, measure_record
+from measure.pulse import ENVELOPE_HALF_BAND_HZ, measure_record, measure_records
 from measure.rawfile import MeasureError
 
 CENTRE_TOLERANCE_HZ = 1e6
@@ -152,3 +152,21 @@ def test_small_carrier_above_the_floor_is_measured(tmp_path):
     record = measure(tmp_path, [gated_sine(amplitude=0.02), gated_sine(amplitude=0.02, phase_deg=180.0)], [1, 0])
     assert record.peak_diff_mv == pytest.approx(20.0, abs=0.5)
     assert record.bpsk_error_deg == pytest.approx(0.0, abs=PHASE_TOLERANCE_DEG)
+
+
+# pulses spread over records
+
+def test_records_in_order_pair_their_pulses(tmp_path):
+    one = pulse_record(tmp_path / "one.raw", [gated_sine(phase_deg=30.0)])
+    zero = pulse_record(tmp_path / "zero.raw", [gated_sine(phase_deg=200.0)])
+    record = measure_records([one, zero], [1, 0])
+    assert [pulse.number for pulse in record.pulses] == [1, 2]
+    assert [pulse.data for pulse in record.pulses] == [1, 0]
+    assert record.bpsk_error_deg == pytest.approx(10.0, abs=PHASE_TOLERANCE_DEG)
+
+
+def test_earlier_record_with_more_pulses_than_data_fails(tmp_path):
+    both = pulse_record(tmp_path / "both.raw", [gated_sine(), gated_sine(phase_deg=180.0)])
+    last = pulse_record(tmp_path / "last.raw", [gated_sine()])
+    with pytest.raises(MeasureError, match="2 ON pulses, 1 DATA values left"):
+        measure_records([both, last], [1])

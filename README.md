@@ -29,8 +29,8 @@ The ring starts from a frozen state. While ON is low each stage holds OUT = 0 wi
 | PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON |
 | ON | in | pulse window, 3.0 ns high for a pulse |
 | DRV | in | output stage enable; follows ON in mission mode, low in trim mode |
-| INV | in | BPSK polarity (INV = not DATA), latched while ON is high |
-| PEN | in | prescaler enable, high in trim mode only |
+| INV | in | BPSK polarity (INV = not DATA), latched while ON is high; it drives gates only, so it may rest at either level while PDB is low |
+| PEN | in | prescaler enable, high in trim mode only; low whenever PDB is low, since the prescaler runs on PEN alone |
 | D0 to D6 | in | trim code (D0 the LSB) |
 | OUTP, OUTN | out | to the 100 ohm differential antenna |
 | DIV | out | ring frequency / 64, for the trim search |
@@ -44,7 +44,7 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 | bias | `bias.spice` | cascoded NMOS mirror from IREF; NBIAS and NCAS for the DAC, NSCL for the prescaler; NDRV for the carrier path's tails, from a kit poly resistor into a diode, so a stage's current times its poly load holds over the resistor corners; PDB low opens every branch |
 | trimdac | `trimdac.spice` | ITRIM = base + code x LSB (0.25 uA); 127 repeated unit sources grouped 1 to 64 with a shared cascode and steering per bit |
 | ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS loads behind drain switches, their gate set by a replica loop so that the swing does not follow ITRIM), the frozen-state clamps, one CML tap per stage with poly loads on NDRV tails, two CML gain stages from stage B's tap to RP/RN, and a clock buffer to CP/CN; RP = RN = VDD and no path current while ON is low |
-| swap | `swap.spice` | crossed transmission gates for BPSK on RP/RN's CML levels near VDD, where the PMOS carries the carrier; INV is latched while ON is high |
+| swap | `swap.spice` | crossed transmission gates for BPSK on RP/RN's CML levels near VDD, where the PMOS carries the carrier; INV is latched while ON is high, through a clocked inverter so that the pin reaches gates only |
 | core | `core.spice` | ring and swap, the block to be drawn |
 | driver | `driver.spice` | three CML stages of rising current (about 0.66, 1.07 and 2.55 mA at tt on the driver bench, schematic) on kit poly loads and NDRV tails, into an NMOS push-pull per output (LVT follower with its body on its source, pull-down on the opposite phase, on a common sink), 100 ohm; the first two stages run while ON and PDB are high, the last stage and the sink only with DRV as well, so in trim mode the outputs rest together and carry no current |
 | prescaler | `prescaler.spice` | SCL divide-by-2, SCL-to-CMOS converter, five TSPC divide-by-2 stages; PEN low clamps every node |
@@ -80,9 +80,11 @@ The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, schematic, 80 minut
 | replica loop phase margin | 65.5 deg | 55.6 deg | 72.3 deg | stability |
 | bias settling, code 0 / 127 | 80 / 49 ns | 185 / 133 ns | no ring cycles at code 127 | bias |
 | standby power | 0.026 uW | 0.022 uW | 1.42 uW | standby |
+| standby power, worst of 22 pin states, pins counted | 0.0056 uW | 0.0003 uW | 1.42 uW | standby_pins |
+| BPSK error, one pulse from each INV level's power-down, code 127 | 0.08 deg at 0 C | | | polarity_pair |
 | energy per pulse | 150.8 pJ | | | energy |
 
-So `function_typical`, `standby_power` and `replica_stability` are met on the schematic, and both planted faults are caught. The carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`): at ss_cold the macro's keyed pulses carry 4.5 to 5 cycles of a ring at half its tt frequency. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and the pulses, 20 ns after PDB, start before the ring's tail reference has settled, which at ss_cold leaves the ring unstarted. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
+So `function_typical`, `standby_power` and `replica_stability` are met on the schematic, and the project's rows `standby_pin_states` and `bpsk_after_power_down` with them, and both planted faults are caught. The carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`): at ss_cold the macro's keyed pulses carry 4.5 to 5 cycles of a ring at half its tt frequency. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and the pulses, 20 ns after PDB, start before the ring's tail reference has settled, which at ss_cold leaves the ring unstarted. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 
@@ -101,6 +103,7 @@ On a fresh machine these two commands do all the set-up, the first installing th
 | `make spectrum` | prints the -10 dB bandwidth, the first sidelobe and the BPSK phase error of that record |
 | `make test` | runs the pytest suite |
 | `make signoff` | `signoff run signoff/diegate.toml` |
+| `signoff sim signoff/diegate.toml BENCH --corner CORNER` | one sign-off bench (macro, pulse, energy, standby, standby_pins, polarity_pair, bias, stability) at tt, ss_cold or ff_hot |
 | `signoff run signoff/carrier.toml` | the whole macro's carrier at the antenna at tt, at typical process on 1.62 V over temperature and at the passive crossings, settled and 20 ns after PDB; CI runs it beside `signoff/diegate.toml` |
 | `make ring` | the ring's frequency at codes 0, 64 and 127 at the three corners |
 | `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` | a block's own bench (ring, core_carrier, prescaler, driver, trimdac, itrim, hysteresis, settle, modes) at a sign-off corner or one of the crossings of `doc/crossings.md`; CI does not run these |
