@@ -49,9 +49,8 @@ test: $(DEPS)
 signoff: $(DEPS)
 	signoff run signoff/diegate.toml
 
-# The ring's bench at ITRIM 75, 91 and 107 uA (codes 0, 64 and 127) at the three
-# sign-off corners. freq_mhz is the held ring after its swing loop settles, freq_pulsed_mhz
-# a 3 ns window.
+# The ring's bench at ITRIM 75, 91 and 107 uA at the three sign-off corners. freq_mhz is
+# the held ring after its swing loop settles, freq_pulsed_mhz a 3 ns window.
 RING_CURRENTS := 75u 91u 107u
 ring: $(DEPS)
 	@for corner in tt ss_cold ff_hot; do \

@@ -22,10 +22,10 @@ carries it.
      - serious
      - Current-mode stages with an LVT pair, an LVT latch on its own tail and
        replica-held PMOS loads behind drain switches. Once its swing loop has
-       settled the held ring reaches only 4436 MHz at ss_cold and code 127
+       settled the held ring reaches only 4436 MHz at ss_cold and 107 uA
        (5.4 GHz goal), and it stops at ff 1.62 V 85 C; see the failure note on
        the held ring's settling. *Open.*
-     - ``make ring`` (ring bench, codes 0, 64 and 127 at three corners);
+     - ``make ring`` (ring bench, ITRIM 75, 91 and 107 uA at three corners);
        the pulse bench at ss_cold.
    * - DR2
      - A 7-bit code cannot cover a device-limited corner spread at a fine LSB.
@@ -185,8 +185,8 @@ carries it.
      - serious
      - The arithmetic holds for a ring whose frequency follows its current,
        which the held ring does. No code-127 target other than the plan's
-       5.4 GHz is adopted, and the held ring misses even 4492.8 MHz at code
-       127 at every corner. *Open.*
+       5.4 GHz is adopted, and the held ring misses even 4492.8 MHz at 107 uA
+       at every corner. *Open.*
      - ``make ring``; the pulse bench at every corner.
    * - R3
      - IREF has no stated tolerance, and the trim range has almost none to

@@ -1,8 +1,8 @@
 # diegate
 
-diegate is a SKY130 hard macro for a microcontroller that emits 3 ns IR-UWB pulses centred on 4492.8 MHz, the IEEE 802.15.4 channel 3. A two-stage differential ring oscillator is gated by ON, so each pulse is a burst of about 13 carrier cycles: there is no mixer and no LC tank. BPSK swaps the ring's two outputs between pulses, OOK leaves ON low, and PDB powers everything down between pulses. A 7-bit current trim, found once per die by a search and stored in fuses, is meant to take out the ring's process spread.
+diegate is a SKY130 hard macro for a microcontroller that emits 3 ns IR-UWB pulses centred on 4492.8 MHz, the IEEE 802.15.4 channel 3. A two-stage differential ring oscillator is gated by ON, so each pulse is a burst of carrier cycles: there is no mixer and no LC tank. At 4492.8 MHz a 3 ns pulse carries about 13 carrier cycles; the trimmed ring doesn't reach that frequency yet (`ring-trim-range` in `signoff/pending`), and the macro's pulses at tt carry fewer. BPSK swaps the ring's two outputs between pulses, OOK leaves ON low, and PDB powers everything down between pulses. A 7-bit current trim, found once per die by a search and stored in fuses, is meant to take out the ring's process spread.
 
-The ring starts from a frozen state. While ON is low each stage holds OUT = 0 with its loads and tails off, and the crossed loop closure asks the first stage for a 1. When ON rises the first stage leaves that state within one stage delay, in the same direction every time, so the envelope needs no noise to grow and the two BPSK symbols are copies of each other up to the swap.
+The ring starts from a frozen state. While ON is low each stage holds OUT = 0 with its loads and tails off, and the crossed loop closure asks the first stage for a 1. When ON rises the first stage leaves that state within one stage delay, in the same direction every time, so the envelope needs no noise to grow and the two BPSK symbols are copies of each other up to the swap. That holds for pulses keyed from the powered-down operating point, as on the polarity pair bench. A pulse keyed after a short power-down starts from the previous pulse's leftover bias and core state: on the pulse bench the DATA 0 pulse starts 5 ns after the DATA 1 pulse's PDB fell, and at tt its sign then fails to follow INV (row `bpsk_opposition`). How long a power-down must last for a clean start has not been run.
 
 ```
             PDB   IREF                D0..D6                  INV   ON
@@ -29,7 +29,7 @@ The ring starts from a frozen state. While ON is low each stage holds OUT = 0 wi
 | PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON |
 | ON | in | pulse window, 3.0 ns high for a pulse |
 | DRV | in | output stage enable; follows ON in mission mode, low in trim mode |
-| INV | in | BPSK polarity (INV = not DATA), latched while ON is high; it drives gates only, so it may rest at either level while PDB is low |
+| INV | in | BPSK polarity (INV = not DATA), latched while ON is high and held until PDB falls, since the swap follows INV again at ON's fall while the ring and driver still emit their last lobe; it drives gates only, so it may rest at either level while PDB is low |
 | PEN | in | prescaler enable, high in trim mode only; low whenever PDB is low, since the prescaler runs on PEN alone |
 | D0 to D6 | in | trim code (D0 the LSB) |
 | OUTP, OUTN | out | to the 100 ohm differential antenna |
@@ -54,15 +54,15 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 
 All figures below come from transistor-level schematics with junction areas and estimated wire loads; no block is drawn yet, so nothing here is from an extracted layout, and the model is not built. Each figure names the run that made it.
 
-The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp` through `signoff sim` at the sign-off corners, an ideal ITRIM sink at the currents of codes 0, 64 and 127, the taps' loads and prescaler inputs as capacitors), schematic. Each cell gives the frequency with ON held high once the swing loop has settled (50 to 60 ns after ON), then the mean frequency inside a 3 ns ON window:
+The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp` through `signoff sim` at the sign-off corners, an ideal ITRIM sink at 75, 91 and 107 uA, the taps' loads and prescaler inputs as capacitors), schematic. Each cell gives the frequency with ON held high once the swing loop has settled (50 to 60 ns after ON), then the mean frequency inside a 3 ns ON window:
 
-| Corner | Code 0 (75 uA) | Code 64 (91 uA) | Code 127 (107 uA) |
+| Corner | ITRIM 75 uA | ITRIM 91 uA | ITRIM 107 uA |
 |---|---|---|---|
 | tt | 3060 / 3095 MHz | 3718 / 3752 MHz | 4234 / 4301 MHz |
 | ss_cold | 3376 / 3372 MHz | 3879 / 3881 MHz | 4436 / 4388 MHz |
 | ff_hot | 2747 / 2939 MHz | 3323 / 3425 MHz | 3982 / 4009 MHz |
 
-The frequency rises with the code at every corner by 1.31 to 1.45 over the code range, with an LSB of 8.3 to 9.7 MHz and a fixed-code spread of 1.23 at code 0 and 1.11 at code 127. The held ring reaches 4492.8 MHz at no corner, even at code 127, and it stops at ff 1.62 V 85 C (`doc/crossings.md`). Read 3 to 10 ns after ON, as earlier tables were, it runs 5 to 18% faster, because the replica loop takes about 30 ns to recover from the ON edge; the failure note on the held ring's settling gives the cause and a stage that cured it but lost the converter's carrier. The nodes swing 0.12 to 0.20 V against the replica's VSW.
+The frequency rises with ITRIM at every corner by 1.31 to 1.45 from 75 to 107 uA, 8.3 to 9.7 MHz for each 0.25 uA, and spreads over the corners by 1.23 at 75 uA and 1.11 at 107 uA. The macro's ring at a code runs at the frequency of the trim DAC's current at that code, which moves with the corner (ITRIM under Results), so a column is not a code. Between 75 and 107 uA the held ring stays below 4492.8 MHz at every corner, and it stops at ff 1.62 V 85 C (`doc/crossings.md`); at ff_hot the DAC gives 140.9 uA at code 0, where the macro's ring runs above 4492.8 MHz (the pulse bench's trim trial below). Read 3 to 10 ns after ON, as earlier tables were, it runs 5 to 18% faster, because the replica loop takes about 30 ns to recover from the ON edge; the failure note on the held ring's settling gives the cause and a stage that cured it but lost the converter's carrier. The nodes swing 0.12 to 0.20 V against the replica's VSW.
 
 The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is 67.4 deg at tt, 56.7 deg at ss_cold and 73.4 deg at ff_hot. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
@@ -84,7 +84,7 @@ The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, schematic, 80 minut
 | BPSK error, one pulse from each INV level's power-down, code 127 | 0.08 deg at 0 C | | | polarity_pair |
 | energy per pulse | 150.8 pJ | | | energy |
 
-So `function_typical`, `standby_power` and `replica_stability` are met on the schematic, and the project's rows `standby_pin_states` and `bpsk_after_power_down` with them, and both planted faults are caught. The carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`): at ss_cold the macro's keyed pulses carry 4.5 to 5 cycles of a ring at half its tt frequency. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and the pulses, 20 ns after PDB, start before the ring's tail reference has settled, which at ss_cold leaves the ring unstarted. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
+So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states` and `bpsk_after_power_down` are met on the schematic, and both planted faults are caught. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at tt (row `bpsk_opposition`). The carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`): at ss_cold the macro's keyed pulses carry 4.5 to 5 cycles of a ring at half its tt frequency. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and the pulses, 20 ns after PDB, start before the ring's tail reference has settled, which at ss_cold leaves the ring unstarted. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 
@@ -105,7 +105,7 @@ On a fresh machine these two commands do all the set-up, the first installing th
 | `make signoff` | `signoff run signoff/diegate.toml` |
 | `signoff sim signoff/diegate.toml BENCH --corner CORNER` | one sign-off bench (macro, pulse, energy, standby, standby_pins, polarity_pair, bias, stability) at tt, ss_cold or ff_hot |
 | `signoff run signoff/carrier.toml` | the whole macro's carrier at the antenna at tt, at typical process on 1.62 V over temperature and at the passive crossings, settled and 20 ns after PDB; CI runs it beside `signoff/diegate.toml` |
-| `make ring` | the ring's frequency at codes 0, 64 and 127 at the three corners |
+| `make ring` | the ring's frequency at ITRIM 75, 91 and 107 uA at the three corners |
 | `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` | a block's own bench (ring, core_carrier, prescaler, driver, trimdac, itrim, hysteresis, settle, modes) at a sign-off corner or one of the crossings of `doc/crossings.md`; CI does not run these |
 | `make trim`, `make layout`, `make extract`, `make model-check` | not built yet; they stop with a message |
 

@@ -12,9 +12,9 @@ The sign-off corners are tt, ss_cold (ss, 1.62 V, 0 C, resistors and capacitors 
 
 ## Ring
 
-`signoff sim benches/blocks/blocks.toml ring --corner CORNER --at itrim=CURRENT`, the ring's bench with an ideal ITRIM sink at the currents of codes 0 and 127. Each cell gives the held ring after its swing loop settles, then the mean frequency in a 3 ns ON window.
+`signoff sim benches/blocks/blocks.toml ring --corner CORNER --at itrim=CURRENT`, the ring's bench with an ideal ITRIM sink at 75 and 107 uA. Each cell gives the held ring after its swing loop settles, then the mean frequency in a 3 ns ON window.
 
-| Corner | Code 0 (75 uA) | Code 127 (107 uA) |
+| Corner | ITRIM 75 uA | ITRIM 107 uA |
 |---|---|---|
 | tt | 3060 / 3095 MHz | 4234 / 4301 MHz |
 | ss_cold | 3376 / 3372 MHz | 4436 / 4388 MHz |
@@ -25,7 +25,7 @@ The sign-off corners are tt, ss_cold (ss, 1.62 V, 0 C, resistors and capacitors 
 | ss_cold_passives_low | 3376 / 3537 MHz | 4417 / 4468 MHz |
 | ff_hot_passives_high | 2737 / 2977 MHz | 3982 / 4186 MHz |
 
-The held ring stops at ff 1.62 V 85 C at both codes, and at ss_hot and code 0 it swings only 37 mV. Nowhere does it reach 4492.8 MHz at code 127 once its swing loop has settled; `signoff/pending` lists both (ring-trim-range, crossing-corners). The passives hardly move the ring, whose only resistors set VSW as a ratio.
+The held ring stops at ff 1.62 V 85 C at both currents, and at ss_hot and 75 uA it swings only 37 mV. Nowhere between 75 and 107 uA does it reach 4492.8 MHz once its swing loop has settled; the macro's ring at a code runs at the frequency of the trim DAC's current there, which moves with the corner (ITRIM under Results in the README); `signoff/pending` lists both (ring-trim-range, crossing-corners). The passives hardly move the ring, whose only resistors set VSW as a ratio.
 
 ## Prescaler
 
