@@ -90,13 +90,17 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def split_pulses(time, diff, on, data, path=""):
+def on_edges(time, on, path=""):
+    """Rising and falling edges of ON at half its swing."""
     swing = on.max() - on.min()
     if swing < 0.1:
         raise MeasureError(f"{path}: v(on) never switches (swing {swing:.3g} V)")
     half = on.min() + swing / 2
-    rises = crossings(time, on, half, rising=True)
-    falls = crossings(time, on, half, rising=False)
+    return crossings(time, on, half, rising=True), crossings(time, on, half, rising=False)
+
+
+def split_pulses(time, diff, on, data, path=""):
+    rises, falls = on_edges(time, on, path)
     if len(rises) < len(data):
         raise MeasureError(f"{path}: {len(rises)} ON pulses in the record, {len(data)} DATA values given")
 
@@ -246,11 +250,10 @@ def measure_records(paths, data):
         remaining = data[len(pulses):]
         if position < len(paths) - 1:
             # every ON pulse of a record before the last takes a DATA value
-            swing = on.max() - on.min()
-            count = len(crossings(time, on, on.min() + swing / 2, rising=True)) if swing >= 0.1 else 0
+            count = len(on_edges(time, on, path)[0])
             if count > len(remaining):
                 raise MeasureError(f"{path}: {count} ON pulses, {len(remaining)} DATA values left for it")
-            remaining = remaining[:max(count, 1)]
+            remaining = remaining[:count]
         if not remaining:
             raise MeasureError(f"{path}: no DATA value left for this record")
         for pulse in split_pulses(time, diff, on, remaining, path):
