@@ -64,25 +64,25 @@ The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp` throu
 
 The frequency rises with ITRIM at every corner by 1.31 to 1.45 from 75 to 107 uA, 8.3 to 9.7 MHz for each 0.25 uA, and spreads over the corners by 1.23 at 75 uA and 1.11 at 107 uA. The macro's ring at a code runs at the frequency of the trim DAC's current at that code, which moves with the corner (ITRIM under Results), so a column is not a code. Between 75 and 107 uA the held ring stays below 4492.8 MHz at every corner, and it stops at ff 1.62 V 85 C (`doc/crossings.md`); at ff_hot the DAC gives 140.9 uA at code 0, where the macro's ring runs above 4492.8 MHz (the pulse bench's trim trial below). Read 3 to 10 ns after ON, as earlier tables were, it runs 5 to 18% faster, because the replica loop takes about 30 ns to recover from the ON edge; the failure note on the held ring's settling gives the cause and a stage that cured it but lost the converter's carrier. The nodes swing 0.12 to 0.20 V against the replica's VSW.
 
-The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is 67.4 deg at tt, 56.7 deg at ss_cold and 73.4 deg at ff_hot. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
+The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is in the table below. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
-The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, schematic, 80 minutes on 8 cores, which other simulations shared for its first 40 minutes) gives:
+The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, schematic, 71 minutes on 8 cores) gives:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | function errors | 0 | 8 | 7 | macro |
 | ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 0 | 52 and 64 | macro |
 | trim search, nominal | code 127, 4334.0 MHz | code 127, no frequency | code 0, 5661.3 MHz | pulse |
-| pulse's spectral peak | 1802 MHz | no carrier above 1 GHz | 2692 MHz | pulse |
+| pulse's spectral peak | 1801 MHz | no carrier above 1 GHz | 2693 MHz | pulse |
 | differential peak | 449 mV | no carrier above 1 GHz | 554 mV | pulse |
 | envelope rise90 | 0.81 ns | no carrier above 1 GHz | 0.72 ns | pulse |
-| first sidelobe | -8.2 dBc | no carrier above 1 GHz | -8.4 dBc | pulse |
+| first sidelobe | -8.1 dBc | no carrier above 1 GHz | -8.4 dBc | pulse |
 | replica loop phase margin | 65.5 deg | 55.6 deg | 72.3 deg | stability |
 | bias settling, code 0 / 127 | 80 / 49 ns | 185 / 133 ns | no ring cycles at code 127 | bias |
-| standby power | 0.026 uW | 0.022 uW | 1.42 uW | standby |
+| standby power | 0.025 uW | 0.022 uW | 1.42 uW | standby |
 | standby power, worst of 22 pin states, pins counted | 0.0056 uW | 0.0003 uW | 1.42 uW | standby_pins |
 | BPSK error, one pulse from each INV level's power-down, code 127 | 0.08 deg at 0 C | | | polarity_pair |
-| energy per pulse | 150.8 pJ | | | energy |
+| energy per pulse | 150.7 pJ | | | energy |
 
 So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states` and `bpsk_after_power_down` are met on the schematic, and both planted faults are caught. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at tt (row `bpsk_opposition`). The carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`): at ss_cold the macro's keyed pulses carry 4.5 to 5 cycles of a ring at half its tt frequency. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and the pulses, 20 ns after PDB, start before the ring's tail reference has settled, which at ss_cold leaves the ring unstarted. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
