@@ -65,7 +65,7 @@ CWIREITRIM ITRIM VSS 20f
 
 * Replica loop, broken between the amplifier's output (VBPDRIVE) and VBP. Tian's
 * method: a series voltage and a shunt current injection, one at a time, both bench parts.
-XRINGBIAS VDDCORE VSS ITRIM NTAIL VBP VREP VBPDRIVE ring_bias
+XRINGBIAS VDDCORE VSS ITRIM ONB NTAIL VBP VREP VBPDRIVE ring_bias
 VPROBE VBP VBPDRIVE DC 0 AC 0
 IPROBE 0 VBP DC 0 AC 0
 

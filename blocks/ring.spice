@@ -166,18 +166,56 @@ XMIRD AMPD AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 XMIRO VBP AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
+* Start-up pull-down of the replica loop: a pair compares VREP with a floor VDD / 14 below
+* VREF, and the floor side's current, mirrored twice, pulls VBP down. It works only after a
+* start with VBP near VDD: HOLD rises once VBP has left VDD and then cuts the mirror's
+* supply, so the pull-down stays off after a short power-down, when NTAIL's overshoot
+* alone pulls VREP under the floor, and while the loop is settled.
+.subckt ring_startup_pulldown VDD VSS ONB NTAIL VREP FLOOR PULL
+* pair, LVT for headroom at ss_cold
+XSENSEREP VDD VREP STAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSENSEFLOOR SENSE FLOOR STAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, half a unit, switched off while ON is high
+XTAILSW STAIL ONB STAILMID VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XTAIL STAILMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* mirror supply switch, open once HOLD is high
+XENABLE MIRROR HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS mirror, 1:1
+XSENSEDIODE SENSE SENSE MIRROR VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSENSECOPY GATE SENSE MIRROR VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS mirror, 1:2, onto VBP
+XGATEDIODE GATE GATE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPULL PULL GATE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* HOLD: VBP below VDD - |VTP| charges it through the resistor; a weak sink clears it
+XDETECT DETECT PULL VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDELAY DETECT HOLD VSS sky130_fd_pr__res_high_po_0p35 l=10
+XHOLDCAP HOLD VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHOLDSINK HOLD VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
 * Reference, tail bias and replica loop. VBP sets the loads so that a replica load carrying
 * 1/6 of a stage's current drops VSW (the architecture, Ring stage).
-.subckt ring_bias VDD VSS ITRIM NTAIL VBP VREP VBPDRIVE
+.subckt ring_bias VDD VSS ITRIM ONB NTAIL VBP VREP VBPDRIVE
 * reference diode; the trim DAC sinks ITRIM from it. L=0.25 copies within 0.95 to 1.07 over corners
 * and keeps ITRIM near 0.6 V at ss_cold; L=0.15 copies 1.4 to 2.3 times.
 XREF ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=32 ad=13.92 as=14.79 pd=9.28 ps=17.02
-* copy at ITRIM / 4 into the tail diode
-XNCOPY NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
-* series device matching the tail switches
-XTAILREFSW NTAIL VDD TAILREFMID VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* tail diode, one unit
-XTAILREF TAILREFMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* NTAIL reference, four legs of a copy at ITRIM / 4 into a one-unit diode
+* Four legs rather than one: four times the slew and gm, so NTAIL settles within the PDB
+* lead. One-finger diodes keep the copy ratio, which a four-finger diode raised by 6%.
+XNCOPY1 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XNCOPY2 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XNCOPY3 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+XNCOPY4 NTAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
+* series devices matching the tail switches
+XTAILREFSW1 NTAIL VDD TAILREFMID1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAILREFSW2 NTAIL VDD TAILREFMID2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAILREFSW3 NTAIL VDD TAILREFMID3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAILREFSW4 NTAIL VDD TAILREFMID4 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* tail diodes, one unit each
+XTAILREF1 TAILREFMID1 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTAILREF2 TAILREFMID2 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTAILREF3 TAILREFMID3 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTAILREF4 TAILREFMID4 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * About 0.45 pF on NTAIL, so that the charge the tails still move at ON shifts it by tens
 * of mV at most. 1.8 pF held the ring at its balanced point for 50 ns after PDB rose.
 XCNTAIL NTAIL VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
@@ -186,7 +224,9 @@ XCNTAIL NTAIL VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 * spread and adds latch margin at ff_hot. The trimmed frequency follows 1/VDD.
 XRTOP1 VDD RTOP1 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XRTOP2 RTOP1 VREF VSS sky130_fd_pr__res_high_po_0p35 l=40
-XRBOT1 VREF RBOT1 VSS sky130_fd_pr__res_high_po_0p35 l=40
+* the start-up pull-down's floor splits the first unit
+XRBOT1A VREF FLOOR VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRBOT1B FLOOR RBOT1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRBOT2 RBOT1 RBOT2 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XRBOT3 RBOT2 RBOT3 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XRBOT4 RBOT3 RBOT4 VSS sky130_fd_pr__res_high_po_0p35 l=40
@@ -212,10 +252,14 @@ XFREFSINK FREFSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=
 * Amplifier. Its output is a port of its own, VBPDRIVE, which the ring ties to VBP; the
 * stability bench breaks the loop there.
 XAMPLIFIER VDD VSS ITRIM FREP FREF VBPDRIVE ring_swing_amplifier
+* Start-up pull-down: after PDB rises VBP starts near VDD, and the amplifier alone slews it
+* at about 20 mV/ns from ITRIM / 8, 40 ns to settle. It is off while ON is high, where the
+* ON edge moves VREP by 0.4 V.
+XSTARTUP VDD VSS ONB NTAIL VREP FLOOR VBPDRIVE ring_startup_pulldown
 * Dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources.
-* 14 x 14 gives the loop 57 deg of phase margin at ss_cold, code 127, ON low (60 is the
-* design target, 10 x 10 gave 49). 18 x 18 gave 63 deg there, but the macro at tt then
-* counted 65 ring periods in one DIV period, as VBP followed each ON edge more slowly.
+* 14 x 14 gives the loop 53 deg of phase margin at ss_cold, code 127, ON low, against a
+* design target of 60. At 18 x 18 the macro at tt counted 65 ring periods in one DIV
+* period, as VBP followed each ON edge more slowly.
 XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 * wire loads, estimated
 CWIRENTAIL NTAIL VSS 10f
@@ -224,7 +268,7 @@ CWIREVREP VREP VSS 5f
 .ends
 
 .subckt ring VDD VSS ITRIM NDRV ON RP RN CP CN
-XBIAS VDD VSS ITRIM NTAIL VBP VREP VBP ring_bias
+XBIAS VDD VSS ITRIM ONB NTAIL VBP VREP VBP ring_bias
 
 * ON buffering. ONI must lead ONB: the tails and the clamps act first, so that
 * the first stage pulls its OUTN down before the loads connect. With the

@@ -224,3 +224,9 @@ carries it.
      - serious
      - INV drives gates only.
      - rows standby_pin_states and bpsk_after_power_down.
+   * - Pulse after the lead
+     - VBP still slewed from VDD through a pulse keyed 20 ns after PDB; the
+       carrier swept and the sidelobe rose to -8.1 dBc.
+     - serious
+     - NTAIL from four legs; a VBP pull-down enabled only after a cold start.
+     - rows sidelobe_after_lead and sidelobe_after_lead_fast.

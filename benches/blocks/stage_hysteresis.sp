@@ -9,7 +9,7 @@
 VDD VDD 0 {vdd}
 * trim current, sunk as the DAC does; code 0 (75 uA) and code 127 (107 uA)
 ITRIM ITRIM 0 75u
-XBIAS VDD 0 ITRIM NTAIL VBP VREP VBP ring_bias
+XBIAS VDD 0 ITRIM ONB NTAIL VBP VREP VBP ring_bias
 * NDRV for the taps, from the bias block, powered
 VPDB PDB 0 {vdd}
 IREF VDD IREF {iref}
