@@ -2,7 +2,7 @@
 
 diegate is a SKY130 hard macro for a microcontroller that emits 3 ns IR-UWB pulses centred on 4492.8 MHz, the IEEE 802.15.4 channel 3. A two-stage differential ring oscillator is gated by ON, so each pulse is a burst of carrier cycles: there is no mixer and no LC tank. At 4492.8 MHz a 3 ns pulse carries about 13 carrier cycles; the trimmed ring doesn't reach that frequency yet (`ring-trim-range` in `signoff/pending`), and the macro's pulses at tt carry fewer. BPSK swaps the ring's two outputs between pulses, OOK leaves ON low, and PDB powers everything down between pulses. A 7-bit current trim, found once per die by a search and stored in fuses, is meant to take out the ring's process spread.
 
-The ring starts from a frozen state. While ON is low each stage holds OUT = 0 with its loads and tails off, and the crossed loop closure asks the first stage for a 1. When ON rises the first stage leaves that state within one stage delay, in the same direction every time, so the envelope needs no noise to grow and the two BPSK symbols are copies of each other up to the swap. That holds for pulses keyed from the powered-down operating point, as on the polarity pair bench. A pulse keyed after a short power-down starts from the previous pulse's leftover bias and core state: on the pulse bench the DATA 0 pulse starts 5 ns after the DATA 1 pulse's PDB fell, and at tt its sign then fails to follow INV (row `bpsk_opposition`). How long a power-down must last for a clean start has not been run.
+The ring starts from a frozen state. While ON is low each stage holds OUT = 0 with its loads and tails off, and the crossed loop closure asks the first stage for a 1. When ON rises the first stage leaves that state within one stage delay, in the same direction every time, so the envelope needs no noise to grow and the two BPSK symbols are copies of each other up to the swap. That holds for pulses keyed from the powered-down operating point, as on the polarity pair bench. A pulse keyed after a short power-down starts from the previous pulse's leftover bias and core state: on the pulse bench the DATA 0 pulse starts 5 ns after the DATA 1 pulse's PDB fell, and at ff_hot its sign then fails to follow INV (row `bpsk_opposition`). Symbols keyed at the IEEE 802.15.4 mean symbol rate, one pulse every 256 ns with PDB low for about 230 ns between them, come out off as well: the core's supply has only fallen to about 1.16 V when PDB rises again, every pulse after the first runs at a carrier frequency of its own, and a repeated symbol lands far from the first one's phase (three symbols on a copy of the polarity pair bench at tt, code 127, schematic; the copy is not one of the project's benches).
 
 ```
             PDB   IREF                D0..D6                  INV   ON
@@ -26,7 +26,7 @@ The ring starts from a frozen state. While ON is low each stage holds OUT = 0 wi
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
 | IREF | in | 10 uA sunk from the microcontroller's bias, enabled with PDB, within 5% over process, supply and temperature (ss_cold runs at 9.5 uA, ff_hot at 10.5 uA) |
-| PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON |
+| PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON; with 20 ns the bias has not settled everywhere, and pulses at 1.62 V, at ss with the passives low and at tt code 0 carry only 4.5 to 5.5 cycles (rows `bias_startup` and `carrier_after_lead`) |
 | ON | in | pulse window, 3.0 ns high for a pulse |
 | DRV | in | output stage enable; follows ON in mission mode, low in trim mode |
 | INV | in | BPSK polarity (INV = not DATA), latched while ON is high and held until PDB falls, since the swap follows INV again at ON's fall while the ring and driver still emit their last lobe; it drives gates only, so it may rest at either level while PDB is low |
@@ -66,25 +66,27 @@ The frequency rises with ITRIM at every corner by 1.31 to 1.45 from 75 to 107 uA
 
 The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is in the table below. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
-The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, schematic, 71 minutes on 8 cores) gives:
+The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, after the ring's start-up pull-down, schematic) gives:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | function errors | 0 | 8 | 7 | macro |
-| ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 0 | 52 and 64 | macro |
-| trim search, nominal | code 127, 4334.0 MHz | code 127, no frequency | code 0, 5661.3 MHz | pulse |
-| pulse's spectral peak | 1801 MHz | no carrier above 1 GHz | 2693 MHz | pulse |
-| differential peak | 449 mV | no carrier above 1 GHz | 554 mV | pulse |
-| envelope rise90 | 0.81 ns | no carrier above 1 GHz | 0.72 ns | pulse |
-| first sidelobe | -8.1 dBc | no carrier above 1 GHz | -8.4 dBc | pulse |
-| replica loop phase margin | 65.5 deg | 55.6 deg | 72.3 deg | stability |
-| bias settling, code 0 / 127 | 80 / 49 ns | 185 / 133 ns | no ring cycles at code 127 | bias |
-| standby power | 0.025 uW | 0.022 uW | 1.42 uW | standby |
+| ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 0 | 50 and 64 | macro |
+| trim search, nominal | code 127, 4053.7 MHz | code 127, no frequency | code 0, 5259.4 MHz | pulse |
+| pulse's spectral peak | 4198 MHz | 1341 and 2752 MHz | 5204 MHz | pulse |
+| differential peak | 449 mV | no first sidelobe to read, so no figure | 554 mV | pulse |
+| envelope rise90 | 0.78 ns | no figure | 0.66 ns | pulse |
+| first sidelobe | -10.1 dBc | no figure | -13.1 dBc | pulse |
+| BPSK error, DATA 0 pulse 5 ns after the DATA 1 pulse's power-down | 1.3 deg | no figure | 45.8 deg | pulse |
+| first sidelobe, one pulse 20 ns after PDB from power-down, worse INV level | -10.1 dBc, code 127 | | -13.7 dBc, code 0 | polarity_pair |
+| replica loop phase margin | 61.9 deg | 52.7 deg | 69.4 deg | stability |
+| bias settling, code 0 / 127 | 52.9 / 33.2 ns | 128.5 / 100.5 ns | no ring cycles at code 127 | bias |
+| standby power | 0.024 uW | 0.022 uW | 1.42 uW | standby |
 | standby power, worst of 22 pin states, pins counted | 0.0056 uW | 0.0003 uW | 1.42 uW | standby_pins |
-| BPSK error, one pulse from each INV level's power-down, code 127 | 0.08 deg at 0 C | | | polarity_pair |
-| energy per pulse | 150.7 pJ | | | energy |
+| BPSK error, one pulse from each INV level's power-down, code 127 | 0.02 deg at 0 C | | | polarity_pair |
+| energy per pulse | 153.5 pJ | | | energy |
 
-So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states` and `bpsk_after_power_down` are met on the schematic, and both planted faults are caught. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at tt (row `bpsk_opposition`). The carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`): at ss_cold the macro's keyed pulses carry 4.5 to 5 cycles of a ring at half its tt frequency. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and the pulses, 20 ns after PDB, start before the ring's tail reference has settled, which at ss_cold leaves the ring unstarted. `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
+So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states`, `bpsk_after_power_down`, `sidelobe_after_lead` and `sidelobe_after_lead_fast` are met on the schematic, and both planted faults are caught. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at ff_hot (row `bpsk_opposition`). For pulses keyed from the powered operating point, the carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`); 20 ns after PDB every one of those cases carries a carrier as well, but at 1.62 V, at ss with the passives low and at tt code 0 only 4.5 to 5.5 cycles, fewer than from the powered operating point. At ss_cold the macro bench counts 8 events and the prescaler 0 ring periods in trim mode. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and at ss_cold the pulses 20 ns after PDB run at 1.3 and 2.8 GHz (the failure note on the pulse after the lead gives the ss_cold start-up). `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 

@@ -91,14 +91,14 @@ The driver roughly doubles a duty error, so at 45 or 55% the short lobes settle 
 
 | Corner | Code 0 | Code 127 |
 |---|---|---|
-| tt | 7.5 / 0.5 | 11 / 5.5 |
-| tt 1.62 V 0 C | 5 / 0.5 | 7.5 / 0.5 |
-| tt 1.62 V 27 C | 5.5 / 0.5 | 8.5 / 0 |
-| tt 1.62 V 85 C | 7 / 0.5 | 9.5 / 5 |
-| ff 1.98 V 85 C, passives high | 14.5 / 7 | 19 / 19 |
-| ss 1.8 V 27 C, passives low | 6.5 / 0.5 | 9 / 0.5 |
+| tt | 7.5 / 5.5 | 11 / 11.5 |
+| tt 1.62 V 0 C | 5 / 4.5 | 7.5 / 4.5 |
+| tt 1.62 V 27 C | 5.5 / 4.5 | 8.5 / 4.5 |
+| tt 1.62 V 85 C | 7 / 4.5 | 9.5 / 9.5 |
+| ff 1.98 V 85 C, passives high | 14 / 14 | 14.5 / 16 |
+| ss 1.8 V 27 C, passives low | 6.5 / 5 | 9 / 5 |
 
-Each settled pulse carries every cycle of the ring, whose frequency at these codes gives 5 to 19 cycles in 3 ns. After the 20 ns lead the ring's tail reference is still charging, so most pulses carry almost nothing (row bias_startup). The failure note on the carrier at the crossings gives the figures with the CMOS converter.
+Each settled pulse carries every cycle of the ring, whose frequency at these codes gives 5 to 14.5 cycles in 3 ns. After the 20 ns lead every pulse carries a carrier, but at 1.62 V, at ss with the passives low and at tt code 0 only 4.5 to 5.5 cycles, fewer than the same pulse keyed from the powered operating point; those cases were not probed node by node (rows bias_startup and carrier_after_lead). The failure note on the carrier at the crossings gives the figures with the CMOS converter.
 
 ## Mode changes
 
@@ -106,11 +106,11 @@ Each settled pulse carries every cycle of the ring, whose frequency at these cod
 
 | Slot | Case | Result |
 |---|---|---|
-| 40 ns | first pulse, PDB up 20 ns before from power-up | missing: the bias has not settled (row bias_startup) |
-| 60 ns | INV rises 1.5 ns into the pulse | 4 cycles, so not judged a pulse; no polarity error is reported |
+| 40 ns | first pulse, PDB up 20 ns before from power-up | a pulse; the reference for polarity |
+| 60 ns | INV rises 1.5 ns into the pulse | wrong polarity, 123 deg from the first pulse |
 | 80 and 100 ns | no pulse; a pulse at 90 ns has PDB fall 1.5 ns into it | quiet antenna in both slots |
-| 120 ns | the next pulse after the cut one, 20 ns lead | 7.5 cycles, one half-cycle short of a pulse |
-| 140 ns | ON rises 5 ns after PDB (PDB was low for 10 ns) | a pulse with the right polarity |
-| 160 ns | a pulse, then trim mode from 167 ns | a pulse; in trim mode 64 ring periods per DIV period from 245 ns |
+| 120 ns | the next pulse after the cut one, 20 ns lead | wrong polarity, 162 deg from the first pulse |
+| 140 ns | ON rises 5 ns after PDB (PDB was low for 10 ns) | missing |
+| 160 ns | a pulse, then trim mode from 167 ns | wrong polarity, 109 deg from the first pulse; in trim mode 64 ring periods per DIV period from 245 ns |
 
-Three of the seven slots miss, all for the bias's start-up after PDB rises: the pulses that follow a long PDB-low time are short of carrier, while the one after a 10 ns gap is whole. `signoff/pending` lists the mode changes with bias_startup.
+Four of the seven slots miss (the bench after the ring's start-up pull-down; before it three missed, among them the first pulse). The first pulse after power-up is whole; the others follow a short power-down or have INV moving, and the slots were not probed node by node. On the pulse bench's probe a 5 ns power-down let NTAIL fall through its four diodes and overshoot to 1.31 V when PDB rose again (failure note on the pulse after the lead). `signoff/pending` lists the mode changes with bias_startup.
