@@ -26,7 +26,7 @@ The ring starts from a frozen state. While ON is low each stage holds OUT = 0 wi
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
 | IREF | in | 10 uA sunk from the microcontroller's bias, enabled with PDB, within 5% over process, supply and temperature (ss_cold runs at 9.5 uA, ff_hot at 10.5 uA) |
-| PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON; with 20 ns the bias has not settled everywhere, and pulses at 1.62 V, at ss with the passives low and at tt code 0 carry only 4.5 to 5.5 cycles (rows `bias_startup` and `carrier_after_lead`) |
+| PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON; with 20 ns the bias has not settled everywhere, and pulses at 1.62 V, at ss with the passives low and at tt code 0 carry only 4.5 to 5.5 cycles (carrier bench in the CI sign-off run, schematic; rows `bias_startup` and `carrier_after_lead`) |
 | ON | in | pulse window, 3.0 ns high for a pulse |
 | DRV | in | output stage enable; follows ON in mission mode, low in trim mode |
 | INV | in | BPSK polarity (INV = not DATA), latched while ON is high and held until PDB falls, since the swap follows INV again at ON's fall while the ring and driver still emit their last lobe; it drives gates only, so it may rest at either level while PDB is low |
