@@ -37,7 +37,6 @@ VD6IN D6IN 0 {vdd*bit6}
 
 * reference current with PDB, and its pin load
 IREF VDD IREF PWL(0 0 2n 0 2.1n {iref})
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
 * logic pins through buf_2 cells on the logic supply

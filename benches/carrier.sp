@@ -25,7 +25,6 @@ VLOGIC LOGIC 0 {vdd}
 
 VPDBIN PDBIN 0 PWL(0 {vdd*(1-lead)} 1n {vdd*(1-lead)} 1.1n {vdd})
 IREF VDD IREF PWL(0 {iref*(1-lead)} 1n {iref*(1-lead)} 1.1n {iref})
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 VONIN ONIN 0 PWL(0 0 {start} 0 {start+0.1n} {vdd} {start+3n} {vdd} {start+3.1n} 0)
 VLOWIN LOWIN 0 0

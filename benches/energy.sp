@@ -17,7 +17,6 @@ VONIN ONIN 0 PULSE(0 {vdd} 30n 100p 100p 2.9n {1/rate})
 VLOWIN LOWIN 0 0
 VHIGHIN HIGHIN 0 {vdd}
 IREF VDD IREF PULSE(0 {iref} 10n 100p 100p 26n {1/rate})
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
 * logic pins through buf_2 cells on the logic supply, code 64, DATA = 1

@@ -13,7 +13,6 @@ VLOGIC LOGIC 0 {vdd}
 
 * reference current, 10 uA from the microcontroller's bias with its pin load
 IREF VDD IREF {iref}
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
 * Schedule. Trim mode from 22 ns at code 0, code 127 from 180 ns, then mission

@@ -2,6 +2,9 @@
 .include ../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 iref=10u code=127
+* PDB's lead before ON
+.param lead=20n
+.csparam stop_time={lead+7n}
 * INV's level through the power-down and the pulse, set by the control block
 .param invert=0
 .param bit0={floor(code/1)-2*floor(code/2)}
@@ -21,12 +24,11 @@ RVSS VSS 0 0.5
 VLOGIC LOGIC 0 {vdd}
 
 * From the powered-down operating point: PDB and IREF rise at 1 ns, ON and DRV are high
-* from 21 to 24 ns, PDB falls at 26 ns, as in the pulse bench's mission mode.
-VPDBIN PDBIN 0 PWL(0 0 1n 0 1.1n {vdd} 26n {vdd} 26.1n 0)
-IREF VDD IREF PWL(0 0 1n 0 1.1n {iref} 26n {iref} 26.1n 0)
-RIREF VDD IREF 1meg
+* for 3 ns from lead after that, PDB falls 2 ns after ON, as in the pulse bench's mission mode.
+VPDBIN PDBIN 0 PWL(0 0 1n 0 1.1n {vdd} {lead+6n} {vdd} {lead+6.1n} 0)
+IREF VDD IREF PWL(0 0 1n 0 1.1n {iref} {lead+6n} {iref} {lead+6.1n} 0)
 CIREF IREF 0 200f
-VONIN ONIN 0 PWL(0 0 21n 0 21.1n {vdd} 24n {vdd} 24.1n 0)
+VONIN ONIN 0 PWL(0 0 {lead+1n} 0 {lead+1.1n} {vdd} {lead+4n} {vdd} {lead+4.1n} 0)
 VINVIN INVIN 0 {vdd*invert}
 VLOWIN LOWIN 0 0
 VD0IN D0IN 0 {vdd*bit0}
@@ -62,13 +64,15 @@ XDIVLOAD DIV 0 0 LOGIC LOGIC DIVB sky130_fd_sc_hd__inv_1
 * DATA 1 (INV low) first, then DATA 0 (INV high); the post reads both records as one pair.
 .control
 set num_threads=1
+let stop = stop_time
+set stop = "$&stop"
 save v(outp) v(outn) v(on)
-tran 5p 27n 0 5p
+tran 5p $stop 0 5p
 write inv_low.raw v(outp) v(outn) v(on)
 alterparam invert = 1
 reset
 save v(outp) v(outn) v(on)
-tran 5p 27n 0 5p
+tran 5p $stop 0 5p
 write inv_high.raw v(outp) v(outn) v(on)
 .endc
 .end

@@ -32,7 +32,6 @@ VPENIN PENIN 0 PWL(0 0 0.5n 0 0.6n {vdd*(1-mode)})
 VINVIN INVIN 0 PWL(0 0 40n 0 40.1n {vdd*mode})
 IREF VDD IREF PWL(0 {iref*(1-mode)} 1n {iref*(1-mode)} 1.1n {iref} 26n {iref} 26.1n {iref*(1-mode)}
 + 31n {iref*(1-mode)} 31.1n {iref} 56n {iref} 56.1n {iref*(1-mode)})
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
 * code bits

@@ -27,7 +27,6 @@ VLOGIC LOGIC 0 {vdd}
 * PDB high, reference current and its pin load
 VHIGHIN HIGHIN 0 {vdd}
 IREF VDD IREF {iref}
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 VD0IN D0IN 0 {vdd*bit0}
 VD1IN D1IN 0 {vdd*bit1}

@@ -17,7 +17,6 @@ VONIN ONIN 0 PWL(0 0 22n 0 22.1n {vdd} 40n {vdd} 40.1n 0)
 VLOWIN LOWIN 0 0
 VHIGHIN HIGHIN 0 {vdd}
 IREF VDD IREF PWL(0 0 2n 0 2.1n {iref} 43n {iref} 43.1n 0)
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
 * logic pins through buf_2 cells on the logic supply, code 64

@@ -10,7 +10,6 @@ RVDD SUPPLY VDD 0.5
 RVSS VSS 0 0.5
 
 * IREF off, its pin held by the source's output resistance
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
 * Ideal sources at the rails drive the pins, so that each source's current is what the pin

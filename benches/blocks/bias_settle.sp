@@ -45,7 +45,6 @@ xd6 d6_in D6 vdd vss logic_driver
 
 * microcontroller reference, enabled with PDB
 iref vdd_source IREF pwl(0 0 {tpdb} 0 {tpdb+100p} {iref})
-rref vdd_source IREF 1meg
 cpin IREF 0 300f
 
 * device under test

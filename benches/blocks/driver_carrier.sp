@@ -48,7 +48,6 @@ XBDRV DRVIN 0 0 LOGIC LOGIC DRV sky130_fd_sc_hd__buf_2
 
 * IREF, enabled with PDB, behind its pin capacitance
 IREF VDD IREF PWL(0 {iref*calib} {tpdb} {iref*calib} {tpdb+100p} {iref*(1-standby)} {tpdbfall} {iref*(1-standby)} {tpdbfall+100p} 0)
-RIREF VDD IREF 1meg
 CIREF IREF 0 1p
 
 * bias, on its own measured supply

@@ -20,7 +20,6 @@ VLOGIC LOGIC 0 {vdd}
 * powered, reference current with its pin load
 VHIGHIN HIGHIN 0 {vdd}
 IREF VDD IREF {iref}
-RIREF VDD IREF 1meg
 VD0IN D0IN 0 {vdd*bit0}
 VD1IN D1IN 0 {vdd*bit1}
 VD2IN D2IN 0 {vdd*bit2}

@@ -13,7 +13,6 @@ VLOGIC LOGIC 0 {vdd}
 
 * reference current with its pin load
 IREF VDD IREF {iref}
-RIREF VDD IREF 1meg
 CIREF IREF 0 200f
 
 * Slots every 20 ns from 40 ns, code 64, DATA 1 unless INV says otherwise:

@@ -35,7 +35,6 @@ xd6 d6_in D6 vdd vss logic_driver
 
 * microcontroller reference
 iref vdd_source IREF {iref}
-rref vdd_source IREF 1meg
 cpin IREF 0 300f
 
 * device under test
