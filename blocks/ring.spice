@@ -36,10 +36,11 @@ XFIXN LDN VSS VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.
 * drain switch
 XSWITCHP OUTP ONB LDP VDD sky130_fd_pr__pfet_01v8 W=8.5 L=0.15 nf=2 ad=1.232 as=0.8925 pd=0.58 ps=4.46
 XSWITCHN OUTN ONB LDN VDD sky130_fd_pr__pfet_01v8 W=8.5 L=0.15 nf=2 ad=1.232 as=0.8925 pd=0.58 ps=4.46
-* Frozen-state clamps, minimum width. OUTP goes to the replica's drain (VDD - VSW)
-* rather than to VSS, which halves the time to the first edge; the clamp carries no
-* static current because the tails and load switches are open.
-XCLAMPP OUTP ONI VLOW VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Frozen-state clamps. OUTP goes to the replica's drain (VDD - VSW) rather than to VSS,
+* which halves the time to the first edge; the clamp carries no static current because
+* the tails and load switches are open. OUTP's clamp is 2 um so that it holds part of the
+* frozen difference while the loads close ahead of the tails; OUTN's is minimum width.
+XCLAMPP OUTP ONI VLOW VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCLAMPN OUTN ONI VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire loads, estimated
 CWIREP OUTP VSS 2f
@@ -156,10 +157,14 @@ CWIREP OUTP VSS 2f
 CWIREN OUTN VSS 2f
 .ends
 
-* Swing amplifier of the replica loop: PMOS pair on ITRIM / 8 into an NMOS mirror.
+* Swing amplifier of the replica loop: PMOS pair on ITRIM / 4 into an NMOS mirror.
 * FREP high raises VBP.
 .subckt ring_swing_amplifier VDD VSS ITRIM FREP FREF VBP
-XAMPTAIL ATAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=2.61 pd=1.16 ps=8.9
+* Tail at ITRIM / 4, so that VBP comes back within the PDB lead after a short power-down,
+* where NTAIL's overshoot drives VBP 0.15 V down. At ITRIM / 8 VBP was still 25 mV under
+* its settled value when ON came 20 ns after a 5 ns power-down, and the ring's swing
+* decayed through the pulse.
+XAMPTAIL ATAIL ITRIM VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=8 ad=3.48 as=4.35 pd=2.32 ps=10.06
 XAMPREP AMPD FREP ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
 XAMPREF VBP FREF ATAIL ATAIL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=10.32
 XMIRD AMPD AMPD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -219,6 +224,10 @@ XTAILREF4 TAILREFMID4 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.
 * About 0.45 pF on NTAIL, so that the charge the tails still move at ON shifts it by tens
 * of mV at most. 1.8 pF held the ring at its balanced point for 50 ns after PDB rose.
 XCNTAIL NTAIL VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+* Kick capacitor, about 15 fF from ONB, which falls as the tails switch on. The tail devices
+* leave triode at ON and give back gate charge that lifted NTAIL by 35 mV at tt; the tails
+* then carried more current for about 1 ns, and the carrier sped up as NTAIL came back.
+XCKICK NTAIL ONB sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
 * VSW = 2/7 of VDD from equal poly units: a resistor ratio has no process
 * spread, and a swing smaller at ss_cold and larger at ff_hot narrows the fixed-code
 * spread and adds latch margin at ff_hot. The trimmed frequency follows 1/VDD.
@@ -253,14 +262,13 @@ XFREFSINK FREFSINKMID NTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=
 * stability bench breaks the loop there.
 XAMPLIFIER VDD VSS ITRIM FREP FREF VBPDRIVE ring_swing_amplifier
 * Start-up pull-down: after PDB rises VBP starts near VDD, and the amplifier alone slews it
-* at about 20 mV/ns from ITRIM / 8, 40 ns to settle. It is off while ON is high, where the
-* ON edge moves VREP by 0.4 V.
+* from its ITRIM / 4 tail into XCVBP, too slowly for the PDB lead. It is off while ON is
+* high, where the ON edge moves VREP by 0.4 V.
 XSTARTUP VDD VSS ONB NTAIL VREP FLOOR VBPDRIVE ring_startup_pulldown
 * Dominant pole and ring kickback filter, to VDD so that VBP follows the loads' sources.
-* 14 x 14 gives the loop 53 deg of phase margin at ss_cold, code 127, ON low, against a
-* design target of 60. At 18 x 18 the macro at tt counted 65 ring periods in one DIV
-* period, as VBP followed each ON edge more slowly.
-XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* 17 x 17 against the amplifier's ITRIM / 4 tail gives the loop 46.5 deg of phase margin at
+* ss_cold, code 127, ON low; 14 x 14 gave 39.4 deg there.
+XCVBP VDD VBP sky130_fd_pr__cap_mim_m3_1 W=17 L=17
 * wire loads, estimated
 CWIRENTAIL NTAIL VSS 10f
 CWIREVBP VBP VSS 10f
@@ -270,21 +278,22 @@ CWIREVREP VREP VSS 5f
 .subckt ring VDD VSS ITRIM NDRV ON RP RN CP CN
 XBIAS VDD VSS ITRIM ONB NTAIL VBP VREP VBP ring_bias
 
-* ON buffering. ONI must lead ONB: the tails and the clamps act first, so that
-* the first stage pulls its OUTN down before the loads connect. With the
-* opposite order every node rises to VDD and the ring can settle in its balanced state.
+* ON buffering. The load switches close on ONX, one stage ahead of the tails on ONI, so
+* that the ring starts near its running swing and runs at its running frequency from the
+* first cycles. With the loads on ONB, behind the tails, the tails pulled the outputs 1 V
+* apart first, and the first half-cycles ran 20% longer than the later ones.
 XONXP ONX ON VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XONXN ONX ON VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ONI drives every tail switch and clamp
 XONIP ONI ONX VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XONIN ONI ONX VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* ONB drives the four load switches only
+* ONB drives the start-up pull-down's tail and NTAIL's kick capacitor
 XONBP ONB ONI VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XONBN ONB ONI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the loop; the crossed return to stage A is the inversion
-XSTAGEA VDD VSS BN BP ONI ONB VBP NTAIL VREP AP AN ring_stage
-XSTAGEB VDD VSS AP AN ONI ONB VBP NTAIL VREP BP BN ring_stage
+XSTAGEA VDD VSS BN BP ONI ONX VBP NTAIL VREP AP AN ring_stage
+XSTAGEB VDD VSS AP AN ONI ONX VBP NTAIL VREP BP BN ring_stage
 * one tap per stage, so both stages carry the same load
 XTAPA VDD VSS AP AN ONI NDRV CLOCKP CLOCKN ring_tap
 XCLOCK VDD VSS CLOCKP CLOCKN ONI NTAIL CP CN ring_clock_buffer
@@ -300,7 +309,8 @@ XCNDRV NDRV VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * wire loads, estimated
 CWIRENTAIL NTAIL VSS 20f
 CWIREVBP VBP VSS 20f
-CWIREONB ONB VSS 5f
+CWIREONX ONX VSS 5f
+CWIREONB ONB VSS 2f
 CWIREONI ONI VSS 8f
 CWIREVREP VREP VSS 10f
 CWIRENDRV NDRV VSS 10f

@@ -230,3 +230,11 @@ carries it.
      - serious
      - NTAIL from four legs; a VBP pull-down enabled only after a cold start.
      - rows sidelobe_after_lead and sidelobe_after_lead_fast.
+   * - Carrier sweep
+     - The ring started 1 V apart, and NTAIL's kick at ON decayed through the
+       pulse; the carrier swept, with sidelobes to -8.5 dBc.
+     - serious
+     - Loads close ahead of the tails; NTAIL kick cancelled; faster replica
+       amplifier. *Open* after 2 ns of PDB low.
+     - rows sidelobe_after_long_lead, sidelobe_in_stream,
+       sidelobe_after_short_power_down.

@@ -43,7 +43,7 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 |---|---|---|
 | bias | `bias.spice` | cascoded NMOS mirror from IREF; NBIAS and NCAS for the DAC, NSCL for the prescaler; NDRV for the carrier path's tails, from a kit poly resistor into a diode, so a stage's current times its poly load holds over the resistor corners; PDB low opens every branch |
 | trimdac | `trimdac.spice` | ITRIM = base + code x LSB (0.25 uA); 127 repeated unit sources grouped 1 to 64 with a shared cascode and steering per bit |
-| ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS loads behind drain switches, their gate set by a replica loop so that the swing does not follow ITRIM, and pulled in from VDD after a cold start), the frozen-state clamps, one CML tap per stage with poly loads on NDRV tails, two CML gain stages from stage B's tap to RP/RN, and a clock buffer to CP/CN; RP = RN = VDD and no path current while ON is low |
+| ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS loads behind drain switches that close one inverter ahead of the tails, their gate set by a replica loop so that the swing does not follow ITRIM, and pulled in from VDD after a cold start), the frozen-state clamps, one CML tap per stage with poly loads on NDRV tails, two CML gain stages from stage B's tap to RP/RN, and a clock buffer to CP/CN; RP = RN = VDD and no path current while ON is low |
 | swap | `swap.spice` | crossed transmission gates for BPSK on RP/RN's CML levels near VDD, where the PMOS carries the carrier; INV is latched while ON is high, through a clocked inverter so that the pin reaches gates only |
 | core | `core.spice` | ring and swap, the block to be drawn |
 | driver | `driver.spice` | three CML stages of rising current (about 0.66, 1.07 and 2.55 mA at tt on the driver bench, schematic) on kit poly loads and NDRV tails, into an NMOS push-pull per output (LVT follower with its body on its source, pull-down on the opposite phase, on a common sink), 100 ohm; the first two stages run while ON and PDB are high, the last stage and the sink only with DRV as well, so in trim mode the outputs rest together and carry no current |
@@ -105,7 +105,7 @@ On a fresh machine these two commands do all the set-up, the first installing th
 | `make spectrum` | prints the -10 dB bandwidth, the first sidelobe and the BPSK phase error of that record |
 | `make test` | runs the pytest suite |
 | `make signoff` | `signoff run signoff/diegate.toml` |
-| `signoff sim signoff/diegate.toml BENCH --corner CORNER` | one sign-off bench (macro, pulse, energy, standby, standby_pins, polarity_pair, bias, stability) at tt, ss_cold or ff_hot |
+| `signoff sim signoff/diegate.toml BENCH --corner CORNER` | one sign-off bench (macro, pulse, energy, standby, standby_pins, polarity_pair, stream, repower, bias, stability) at tt, ss_cold or ff_hot |
 | `signoff run signoff/carrier.toml` | the whole macro's carrier at the antenna at tt, at typical process on 1.62 V over temperature and at the passive crossings, settled and 20 ns after PDB; CI runs it beside `signoff/diegate.toml` |
 | `make ring` | the ring's frequency at ITRIM 75, 91 and 107 uA at the three corners |
 | `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` | a block's own bench (ring, core_carrier, prescaler, driver, trimdac, itrim, hysteresis, settle, modes) at a sign-off corner or one of the crossings of `doc/crossings.md`; CI does not run these |
