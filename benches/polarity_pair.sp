@@ -24,7 +24,7 @@ RVSS VSS 0 0.5
 VLOGIC LOGIC 0 {vdd}
 
 * From the powered-down operating point: PDB and IREF rise at 1 ns, ON and DRV are high
-* for 3 ns from lead after that, PDB falls 2 ns after ON, as in the pulse bench's mission mode.
+* for 3 ns from lead after that, PDB falls 2 ns after ON falls, as in the pulse bench's mission mode.
 VPDBIN PDBIN 0 PWL(0 0 1n 0 1.1n {vdd} {lead+6n} {vdd} {lead+6.1n} 0)
 IREF VDD IREF PWL(0 0 1n 0 1.1n {iref} {lead+6n} {iref} {lead+6.1n} 0)
 CIREF IREF 0 200f

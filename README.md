@@ -62,31 +62,34 @@ The ring on its own bench (`make ring`: `benches/blocks/ring_frequency.sp` throu
 | ss_cold | 3376 / 3372 MHz | 3879 / 3881 MHz | 4436 / 4388 MHz |
 | ff_hot | 2747 / 2939 MHz | 3323 / 3425 MHz | 3982 / 4009 MHz |
 
-The frequency rises with ITRIM at every corner by 1.31 to 1.45 from 75 to 107 uA, 8.3 to 9.7 MHz for each 0.25 uA, and spreads over the corners by 1.23 at 75 uA and 1.11 at 107 uA. The macro's ring at a code runs at the frequency of the trim DAC's current at that code, which moves with the corner (ITRIM under Results), so a column is not a code. Between 75 and 107 uA the held ring stays below 4492.8 MHz at every corner, and it stops at ff 1.62 V 85 C (`doc/crossings.md`); at ff_hot the DAC gives 140.9 uA at code 0, where the macro's ring runs above 4492.8 MHz (the pulse bench's trim trial below). Read 3 to 10 ns after ON, as earlier tables were, it runs 5 to 18% faster, because the replica loop takes about 30 ns to recover from the ON edge; the failure note on the held ring's settling gives the cause and a stage that cured it but lost the converter's carrier. The nodes swing 0.12 to 0.20 V against the replica's VSW.
+The frequency rises with ITRIM at every corner by 1.31 to 1.45 from 75 to 107 uA, 8.3 to 9.7 MHz for each 0.25 uA, and spreads over the corners by 1.23 at 75 uA and 1.11 at 107 uA. The macro's ring at a code runs at the frequency of the trim DAC's current at that code, which moves with the corner (ITRIM under Results), so a column is not a code. Between 75 and 107 uA the held ring stays below 4492.8 MHz at every corner, and it stops at ff 1.62 V 85 C (`doc/crossings.md`); at ff_hot the DAC gives 131.8 uA at code 0, where the macro's ring runs above 4492.8 MHz (the pulse bench's trim trial below). Read 3 to 10 ns after ON, as earlier tables were, it runs 5 to 18% faster, because the replica loop takes about 30 ns to recover from the ON edge; the failure note on the held ring's settling gives the cause and a stage that cured it but lost the converter's carrier. The nodes swing 0.12 to 0.20 V against the replica's VSW.
 
 The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is in the table below. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
-The CI sign-off run (`.ci/run` on a clean clone, 2026-12-24, after the ring's start-up pull-down, schematic) gives:
+The CI sign-off run (`.ci/run` on a clean clone, 2026-12-25, after the ring's start and kick were mended, IREF at each corner's value at the pin, schematic) gives:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| function errors | 0 | 8 | 7 | macro |
+| function errors | 0 | 9 | 6 | macro |
 | ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 0 | 50 and 64 | macro |
-| trim search, nominal | code 127, 4053.7 MHz | code 127, no frequency | code 0, 5259.4 MHz | pulse |
-| pulse's spectral peak | 4198 MHz | 1341 and 2752 MHz | 5204 MHz | pulse |
-| differential peak | 449 mV | no first sidelobe to read, so no figure | 554 mV | pulse |
-| envelope rise90 | 0.78 ns | no figure | 0.66 ns | pulse |
-| first sidelobe | -10.1 dBc | no figure | -13.1 dBc | pulse |
-| BPSK error, DATA 0 pulse 5 ns after the DATA 1 pulse's power-down | 1.3 deg | no figure | 45.8 deg | pulse |
-| first sidelobe, one pulse 20 ns after PDB from power-down, worse INV level | -10.1 dBc, code 127 | | -13.7 dBc, code 0 | polarity_pair |
-| replica loop phase margin | 61.9 deg | 52.7 deg | 69.4 deg | stability |
-| bias settling, code 0 / 127 | 52.9 / 33.2 ns | 128.5 / 100.5 ns | no ring cycles at code 127 | bias |
-| standby power | 0.024 uW | 0.022 uW | 1.42 uW | standby |
+| trim search, nominal | code 127, 3646.2 MHz | code 127, no frequency | code 0, 4823.2 MHz | pulse |
+| pulse's spectral peak | 3947 MHz | 1352 and 2337 MHz | 4810 MHz | pulse |
+| differential peak | 431 mV | no first sidelobe to read, so no figure | 502 mV | pulse |
+| envelope rise90 | 0.73 ns | no figure | 0.53 ns | pulse |
+| first sidelobe | -12.4 dBc | no figure | -11.5 dBc | pulse |
+| BPSK error, DATA 0 pulse 5 ns after the DATA 1 pulse's power-down | 1.3 deg | no figure | 77.2 deg | pulse |
+| first sidelobe, one pulse 20 ns after PDB from power-down, worse INV level | -12.4 dBc, code 127 | | -13.0 dBc, code 0 | polarity_pair |
+| first sidelobe, one pulse 250 ns after PDB, worse INV level, code 127 | -11.8 dBc (spectral peak 3558 MHz) | | | polarity_pair |
+| first sidelobe, second and third symbols of a stream 256 ns apart, code 127 | -12.0 dBc | | | stream |
+| first sidelobe, one pulse 20 ns after PDB rises again from 2 ns of PDB low | -9.2 dBc, code 127 | | -11.5 dBc, code 0 | repower |
+| replica loop phase margin | 56.0 deg | 46.5 deg | 62.4 deg | stability |
+| bias settling, code 0 / 127 | 49.1 / 26.8 ns | 41.8 / 90.6 ns | no ring cycles at code 127 | bias |
+| standby power | 0.026 uW | 0.022 uW | 1.42 uW | standby |
 | standby power, worst of 22 pin states, pins counted | 0.0056 uW | 0.0003 uW | 1.42 uW | standby_pins |
-| BPSK error, one pulse from each INV level's power-down, code 127 | 0.02 deg at 0 C | | | polarity_pair |
-| energy per pulse | 153.5 pJ | | | energy |
+| BPSK error, one pulse from each INV level's power-down, code 127 | 0.24 deg at 0 C | | | polarity_pair |
+| energy per pulse | 149.2 pJ | | | energy |
 
-So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states`, `bpsk_after_power_down`, `sidelobe_after_lead` and `sidelobe_after_lead_fast` are met on the schematic, and both planted faults are caught. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at ff_hot (row `bpsk_opposition`). For pulses keyed from the powered operating point, the carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`); 20 ns after PDB every one of those cases carries a carrier as well, but at 1.62 V, at ss with the passives low and at tt code 0 only 4.5 to 5.5 cycles, fewer than from the powered operating point. At ss_cold the macro bench counts 8 events and the prescaler 0 ring periods in trim mode. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's limit: 67.2 and 97.5 uA at codes 0 and 127 at tt, 36.5 and 52.4 at ss_cold, 140.9 and 207.7 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and at ss_cold the pulses 20 ns after PDB run at 1.3 and 2.8 GHz (the failure note on the pulse after the lead gives the ss_cold start-up). `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
+So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states`, `bpsk_after_power_down`, `sidelobe_after_lead`, `sidelobe_after_lead_fast`, `sidelobe_after_long_lead`, `sidelobe_in_stream` and `sidelobe_after_short_power_down_fast` are met on the schematic, and both planted faults are caught. A pulse 20 ns after PDB rises again from 2 ns of PDB low misses at tt (`sidelobe_after_short_power_down`): the trim DAC's start-up spike lifts NTAIL and the replica loop leaves VBP 30 mV low at ON (the failure note on the carrier's sweep). The pulse's frequency still follows the bias state at ON: 3967 MHz 20 ns after PDB and 3558 MHz 250 ns after at tt. In four of the eight tt mismatch runs of the pulse bench the ring's swing, 20 to 120 mV with one half-cycle larger than the other, falls under the carrier path's offsets and the antenna holds one level through the pulse (first sidelobe -2.2 to -9.6 dBc, or none); the ring before this mend, run on the same samples in the run folder, read -1.9 to -10.2 dBc or none. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at ff_hot (row `bpsk_opposition`). For pulses keyed from the powered operating point, the carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`, run before this mend); on the carrier rows (`signoff/carrier.toml`) 20 ns after PDB every case carries a carrier, but 9 of 12 give 4 to 5.5 cycles. At ss_cold the macro bench counts 9 events and the prescaler 0 ring periods in trim mode. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's value: 62.1 and 90.3 uA at codes 0 and 127 at tt, 33.6 and 48.4 at ss_cold, 131.8 and 194.4 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and at ss_cold the pulses 20 ns after PDB run at 1.4 and 2.3 GHz (the failure note on the pulse after the lead gives the ss_cold start-up). `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 

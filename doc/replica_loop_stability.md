@@ -13,25 +13,25 @@
 
 The amplifier's output is the port VBPDRIVE of `ring_bias`, which the ring ties to VBP. The bench opens it with a series voltage source and a shunt current source into VBP, so VBP's real load stays on the loop side. Two .ac runs, one injection each, give Tv = -v(VBPDRIVE)/v(VBP) and Ti = i_amplifier/i_load, and the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian's method, in Middlebrook's form). On a toy loop with a known gain the formula agreed with the exact gain to 1e-12.
 
-ON low is covered as well as ON high. While ON is low the frozen-state clamps hang both stages' OUTP nodes on VREP, the loop's second pole. That costs 2 to 11 degrees, and ON low is the worst case at every corner. The loop runs through the whole PDB window between pulses, so both states count.
+ON low is covered as well as ON high. While ON is low the frozen-state clamps hang both stages' OUTP nodes on VREP, the loop's second pole. That costs 6 to 19 degrees, and ON low is the worst case at every corner. The loop runs through the whole PDB window between pulses, so both states count.
 
 The bench prints `phase_margin_deg` (the smallest of the four cases) and `unity_gain_mhz` for that case. Each case also gets its own margin, unity-gain frequency, DC loop gain and VBP. A case whose gain does not cross 0 dB, or whose phase at DC is not near 0, prints an error and no figures, and then `phase_margin_deg` is not printed.
 
 ## Results
 
-Schematic, `signoff sim signoff/diegate.toml stability --corner CORNER`, XCVBP 14 x 14.
+Schematic, CI sign-off run of 2026-12-25 (`signoff sim signoff/diegate.toml stability --corner CORNER`), XCVBP 17 x 17, amplifier tail ITRIM / 4.
 
 | Corner | code 0 | code 127 | code 0, ON low | code 127, ON low | Unity gain, worst case |
 |---|---|---|---|---|---|
-| tt | 79.5 deg | 76.2 deg | 72.7 deg | 67.4 deg | 42.3 MHz |
-| ss_cold | 78.8 deg | 68.8 deg | 72.3 deg | 56.7 deg | 34.3 MHz |
-| ff_hot | 82.4 deg | 90.9 deg | 73.4 deg | 88.3 deg | 36.6 MHz |
+| tt | 78.6 deg | 71.7 deg | 59.5 deg | 56.0 deg | 52.3 MHz |
+| ss_cold | 82.6 deg | 64.1 deg | 71.0 deg | 46.5 deg | 37.6 MHz |
+| ff_hot | 79.6 deg | 89.8 deg | 62.4 deg | 83.6 deg | 49.4 MHz |
 
 At ff_hot and code 127 the DC loop gain is only 26 dB (43 to 50 dB elsewhere), so the swing is held within about 5% there.
 
 ## Check against a transient
 
-At tt, code 127, ON low, a 1 uA step into VBP was run as a transient on the same circuit (scratch copy of the bench, reltol 1e-6), with XCVBP at 10 x 10 and at 18 x 18. Overshoot is VBP's peak over its settled value.
+At tt, code 127, ON low, a 1 uA step into VBP was run as a transient on the circuit before the amplifier's tail went to ITRIM / 4 (scratch copy of the bench, reltol 1e-6), with XCVBP at 10 x 10 and at 18 x 18. Overshoot is VBP's peak over its settled value.
 
 | XCVBP | Margin | Unity gain | Overshoot, transient | Overshoot, from the .ac closed-loop impedance | Overshoot, two-pole model of the margin |
 |---|---|---|---|---|---|
