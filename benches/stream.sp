@@ -1,8 +1,11 @@
-* diegate symbol stream: three symbols 256 ns apart, each keyed 20 ns after PDB rises
-* and followed by a power-down, INV set for each symbol while PDB is low
+* diegate symbol stream: three symbols, each keyed 20 ns after PDB rises and followed by a
+* power-down, INV set for each symbol while PDB is low; the post reads the later two
 .include ../blocks/diegate.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 iref=10u code=127
+* ON to ON; PDB is low for spacing - 25 ns between symbols
+.param spacing=256n
+.csparam stop_time={2*spacing+27n}
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -19,17 +22,22 @@ RVSS VSS 0 0.5
 * the microcontroller's logic supply, apart from the macro's
 VLOGIC LOGIC 0 {vdd}
 
-* Symbols DATA 1, 0, 1 with ON rising at 21, 277 and 533 ns, the IEEE 802.15.4 mean pulse
-* rate of one pulse in 256 ns; PDB and IREF rise 20 ns before each ON and fall 2 ns after
-* it, and INV moves halfway between pulses.
+* Symbols DATA 1, 0, 1 with ON rising at 21 ns and every spacing after; 256 ns is the
+* IEEE 802.15.4 mean pulse rate. PDB and IREF rise 20 ns before each ON and fall 2 ns after
+* ON falls, and INV moves just after PDB falls.
+.param on2={21n+spacing}
+.param on3={21n+2*spacing}
 VPDBIN PDBIN 0 PWL(0 0 1n 0 1.1n {vdd} 26n {vdd} 26.1n 0
-+ 257n 0 257.1n {vdd} 282n {vdd} 282.1n 0 513n 0 513.1n {vdd} 538n {vdd} 538.1n 0)
++ {on2-20n} 0 {on2-19.9n} {vdd} {on2+5n} {vdd} {on2+5.1n} 0
++ {on3-20n} 0 {on3-19.9n} {vdd} {on3+5n} {vdd} {on3+5.1n} 0)
 IREF VDD IREF PWL(0 0 1n 0 1.1n {iref} 26n {iref} 26.1n 0
-+ 257n 0 257.1n {iref} 282n {iref} 282.1n 0 513n 0 513.1n {iref} 538n {iref} 538.1n 0)
++ {on2-20n} 0 {on2-19.9n} {iref} {on2+5n} {iref} {on2+5.1n} 0
++ {on3-20n} 0 {on3-19.9n} {iref} {on3+5n} {iref} {on3+5.1n} 0)
 CIREF IREF 0 200f
 VONIN ONIN 0 PWL(0 0 21n 0 21.1n {vdd} 24n {vdd} 24.1n 0
-+ 277n 0 277.1n {vdd} 280n {vdd} 280.1n 0 533n 0 533.1n {vdd} 536n {vdd} 536.1n 0)
-VINVIN INVIN 0 PWL(0 0 150n 0 150.1n {vdd} 406n {vdd} 406.1n 0)
++ {on2} 0 {on2+0.1n} {vdd} {on2+3n} {vdd} {on2+3.1n} 0
++ {on3} 0 {on3+0.1n} {vdd} {on3+3n} {vdd} {on3+3.1n} 0)
+VINVIN INVIN 0 PWL(0 0 26.2n 0 26.3n {vdd} {on2+5.2n} {vdd} {on2+5.3n} 0)
 VLOWIN LOWIN 0 0
 VD0IN D0IN 0 {vdd*bit0}
 VD1IN D1IN 0 {vdd*bit1}
@@ -61,11 +69,14 @@ COUTP OUTP 0 100f
 COUTN OUTN 0 100f
 XDIVLOAD DIV 0 0 LOGIC LOGIC DIVB sky130_fd_sc_hd__inv_1
 
-* The record starts after the first symbol, so the post reads the later two (DATA 0, 1).
+* The record starts as the first symbol's PDB falls, so the post reads the later two
+* (DATA 0, 1).
 .control
 set num_threads=1
+let stop = stop_time
+set stop = "$&stop"
 save v(outp) v(outn) v(on)
-tran 5p 540n 150n 5p
+tran 5p $stop 26n 5p
 write stream.raw v(outp) v(outn) v(on)
 .endc
 .end

@@ -81,7 +81,7 @@ The CI sign-off run (`.ci/run` on a clean clone, 2026-12-25, after the ring's st
 | first sidelobe, one pulse 20 ns after PDB from power-down, worse INV level | -12.4 dBc, code 127 | | -13.0 dBc, code 0 | polarity_pair |
 | first sidelobe, one pulse 250 ns after PDB, worse INV level, code 127 | -11.8 dBc (spectral peak 3558 MHz) | | | polarity_pair |
 | first sidelobe, second and third symbols of a stream 256 ns apart, code 127 | -12.0 dBc | | | stream |
-| first sidelobe, one pulse 20 ns after PDB rises again from 2 ns of PDB low | -9.2 dBc, code 127 | | -11.5 dBc, code 0 | repower |
+| first sidelobe, the same stream with 2 ns of PDB low between symbols | -9.2 dBc, code 127 | | -11.5 dBc, code 0 | stream |
 | replica loop phase margin | 56.0 deg | 46.5 deg | 62.4 deg | stability |
 | bias settling, code 0 / 127 | 49.1 / 26.8 ns | 41.8 / 90.6 ns | no ring cycles at code 127 | bias |
 | standby power | 0.026 uW | 0.022 uW | 1.42 uW | standby |
@@ -89,7 +89,7 @@ The CI sign-off run (`.ci/run` on a clean clone, 2026-12-25, after the ring's st
 | BPSK error, one pulse from each INV level's power-down, code 127 | 0.24 deg at 0 C | | | polarity_pair |
 | energy per pulse | 149.2 pJ | | | energy |
 
-So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states`, `bpsk_after_power_down`, `sidelobe_after_lead`, `sidelobe_after_lead_fast`, `sidelobe_after_long_lead`, `sidelobe_in_stream` and `sidelobe_after_short_power_down_fast` are met on the schematic, and both planted faults are caught. A pulse 20 ns after PDB rises again from 2 ns of PDB low misses at tt (`sidelobe_after_short_power_down`): the trim DAC's start-up spike lifts NTAIL and the replica loop leaves VBP 30 mV low at ON (the failure note on the carrier's sweep). The pulse's frequency still follows the bias state at ON: 3967 MHz 20 ns after PDB and 3558 MHz 250 ns after at tt. In four of the eight tt mismatch runs of the pulse bench the ring's swing, 20 to 120 mV with one half-cycle larger than the other, falls under the carrier path's offsets and the antenna holds one level through the pulse (first sidelobe -2.2 to -9.6 dBc, or none); the ring before this mend, run on the same samples in the run folder, read -1.9 to -10.2 dBc or none. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at ff_hot (row `bpsk_opposition`). For pulses keyed from the powered operating point, the carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`, run before this mend); on the carrier rows (`signoff/carrier.toml`) 20 ns after PDB every case carries a carrier, but 9 of 12 give 4 to 5.5 cycles. At ss_cold the macro bench counts 9 events and the prescaler 0 ring periods in trim mode. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's value: 62.1 and 90.3 uA at codes 0 and 127 at tt, 33.6 and 48.4 at ss_cold, 131.8 and 194.4 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and at ss_cold the pulses 20 ns after PDB run at 1.4 and 2.3 GHz (the failure note on the pulse after the lead gives the ss_cold start-up). `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
+So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states`, `bpsk_after_power_down`, `sidelobe_after_lead`, `sidelobe_after_lead_fast`, `sidelobe_after_long_lead`, `sidelobe_in_stream` and `sidelobe_after_short_power_down_fast` are met on the schematic, and both planted faults are caught. A symbol 20 ns after PDB rises again from 2 ns of PDB low misses at tt (`sidelobe_after_short_power_down`): the trim DAC's start-up spike lifts NTAIL and the replica loop leaves VBP 30 mV low at ON (the failure note on the carrier's sweep). The pulse's frequency still follows the bias state at ON: 3967 MHz 20 ns after PDB and 3558 MHz 250 ns after at tt. In four of the eight tt mismatch runs of the pulse bench the ring's swing, 20 to 120 mV with one half-cycle larger than the other, falls under the carrier path's offsets and the antenna holds one level through the pulse (first sidelobe -2.2 to -9.6 dBc, or none); the ring before this mend, run on the same samples in the run folder (schematic), read -1.9 to -10.2 dBc or none. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at ff_hot (row `bpsk_opposition`). For pulses keyed from the powered operating point, the carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`, run before this mend); on the carrier rows (`signoff/carrier.toml`) 20 ns after PDB every case carries a carrier, but 9 of 12 give 4 to 5.5 cycles. At ss_cold the macro bench counts 9 events and the prescaler 0 ring periods in trim mode. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's value: 62.1 and 90.3 uA at codes 0 and 127 at tt, 33.6 and 48.4 at ss_cold, 131.8 and 194.4 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and at ss_cold the pulses 20 ns after PDB run at 1.4 and 2.3 GHz (the failure note on the pulse after the lead gives the ss_cold start-up). `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 
@@ -108,7 +108,7 @@ On a fresh machine these two commands do all the set-up, the first installing th
 | `make spectrum` | prints the -10 dB bandwidth, the first sidelobe and the BPSK phase error of that record |
 | `make test` | runs the pytest suite |
 | `make signoff` | `signoff run signoff/diegate.toml` |
-| `signoff sim signoff/diegate.toml BENCH --corner CORNER` | one sign-off bench (macro, pulse, energy, standby, standby_pins, polarity_pair, stream, repower, bias, stability) at tt, ss_cold or ff_hot |
+| `signoff sim signoff/diegate.toml BENCH --corner CORNER` | one sign-off bench (macro, pulse, energy, standby, standby_pins, polarity_pair, stream, bias, stability) at tt, ss_cold or ff_hot |
 | `signoff run signoff/carrier.toml` | the whole macro's carrier at the antenna at tt, at typical process on 1.62 V over temperature and at the passive crossings, settled and 20 ns after PDB; CI runs it beside `signoff/diegate.toml` |
 | `make ring` | the ring's frequency at ITRIM 75, 91 and 107 uA at the three corners |
 | `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` | a block's own bench (ring, core_carrier, prescaler, driver, trimdac, itrim, hysteresis, settle, modes) at a sign-off corner or one of the crossings of `doc/crossings.md`; CI does not run these |

@@ -39,7 +39,7 @@ Probe copies as above, lower first sidelobe of the INV-low pulse, schematic. The
 
 ## Short power-downs
 
-When PDB rises again after a short power-down, NCAS comes up while the trim DAC still holds its tails at VSS, and every cascode conducts from ITRIM into its held tail: ITRIM fell to 0.45 V after 5 ns of PDB low and 0.59 V after 2 ns, NTAIL overshot to 1.3 and 1.4 V, VREP fell to 0.1 V and the amplifier drove VBP 0.15 to 0.2 V under its settled value. The same spike brings NTAIL up within 3 ns after a long power-down, and the cold start's timing rests on it. Pulse 20 ns after PDB rises again from 2 ns of PDB low, tt, code 127 (repower bench, run folder, schematic; the row `sidelobe_after_short_power_down`):
+When PDB rises again after a short power-down, NCAS comes up while the trim DAC still holds its tails at VSS, and every cascode conducts from ITRIM into its held tail: ITRIM fell to 0.45 V after 5 ns of PDB low and 0.59 V after 2 ns, NTAIL overshot to 1.3 and 1.4 V, VREP fell to 0.1 V and the amplifier drove VBP 0.15 to 0.2 V under its settled value. The same spike brings NTAIL up within 3 ns after a long power-down, and the cold start's timing rests on it. Pulse 20 ns after PDB rises again from 2 ns of PDB low, INV low, tt, code 127 (a two-pulse copy of the stream bench, run folder, schematic; the row `sidelobe_after_short_power_down` reads the stream bench with 2 ns of PDB low between symbols):
 
 | Change, on top of the adopted ring | 2 ns of PDB low | Seen besides |
 |---|---|---|
