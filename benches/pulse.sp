@@ -5,6 +5,9 @@
 * a code of 0 to 127 skips the search (make pulse CODE=N)
 .param fixed=-1
 .csparam fixed_code={fixed}
+* powered 1 holds PDB and IREF high through pulse mode, so the first pulse starts from the
+* powered operating point
+.param powered=0
 
 * supplies through 0.5 ohm each
 VSUPPLY SUPPLY 0 {vdd}
@@ -21,8 +24,9 @@ VLOGIC LOGIC 0 {vdd}
 * PDB edge.
 * Pulse mode (mode 1): PDB high 20 ns before each ON pulse and low 2 ns after it,
 * ON and DRV high for 3 ns at 21 ns (DATA 1) and 51 ns (DATA 0).
-VPDBIN PDBIN 0 PWL(0 {vdd*(1-mode)} 1n {vdd*(1-mode)} 1.1n {vdd} 26n {vdd} 26.1n {vdd*(1-mode)}
-+ 31n {vdd*(1-mode)} 31.1n {vdd} 56n {vdd} 56.1n {vdd*(1-mode)})
+VPDBIN PDBIN 0 PWL(0 {vdd*(1-mode+mode*powered)} 1n {vdd*(1-mode+mode*powered)} 1.1n {vdd}
++ 26n {vdd} 26.1n {vdd*(1-mode+mode*powered)} 31n {vdd*(1-mode+mode*powered)} 31.1n {vdd}
++ 56n {vdd} 56.1n {vdd*(1-mode+mode*powered)})
 VONIN ONIN 0 PWL(0 0 1n 0 1.1n {vdd*(1-mode)} 21n {vdd*(1-mode)} 21.1n {vdd} 24n {vdd} 24.1n {vdd*(1-mode)}
 + 51n {vdd*(1-mode)} 51.1n {vdd} 54n {vdd} 54.1n {vdd*(1-mode)})
 VDRVIN DRVIN 0 PWL(0 0 21n 0 21.1n {vdd*mode} 24n {vdd*mode} 24.1n 0 51n 0 51.1n {vdd*mode} 54n {vdd*mode} 54.1n 0)
@@ -30,8 +34,9 @@ VDRVIN DRVIN 0 PWL(0 0 21n 0 21.1n {vdd*mode} 24n {vdd*mode} 24.1n 0 51n 0 51.1n
 * solves it: with PEN high from the start one mismatch sample found no operating point.
 VPENIN PENIN 0 PWL(0 0 0.5n 0 0.6n {vdd*(1-mode)})
 VINVIN INVIN 0 PWL(0 0 40n 0 40.1n {vdd*mode})
-IREF VDD IREF PWL(0 {iref*(1-mode)} 1n {iref*(1-mode)} 1.1n {iref} 26n {iref} 26.1n {iref*(1-mode)}
-+ 31n {iref*(1-mode)} 31.1n {iref} 56n {iref} 56.1n {iref*(1-mode)})
+IREF VDD IREF PWL(0 {iref*(1-mode+mode*powered)} 1n {iref*(1-mode+mode*powered)} 1.1n {iref}
++ 26n {iref} 26.1n {iref*(1-mode+mode*powered)} 31n {iref*(1-mode+mode*powered)} 31.1n {iref}
++ 56n {iref} 56.1n {iref*(1-mode+mode*powered)})
 CIREF IREF 0 200f
 
 * code bits

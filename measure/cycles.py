@@ -1,4 +1,5 @@
-"""Carrier cycles, spectral peak and differential peak of single pulses at the antenna."""
+"""Carrier cycles, spectral peak and differential peak of pulses at the antenna, the worst pulse
+of each record."""
 
 import os
 import sys
@@ -60,14 +61,14 @@ def cycles_figures(argv):
     for name in options.names:
         path = os.path.join(folder, f"{name}.raw")
         time, diff, on = load_record(path)
-        pulses = split_pulses(time, diff, on, [1], path)
-        if len(crossings(time, on, (on.max() + on.min()) / 2, rising=True)) != 1:
-            raise MeasureError(f"{path}: one ON pulse per record is expected")
-        cycles, peak_hz, peak_v = pulse_figures(pulses[0])
+        count = len(crossings(time, on, (on.max() + on.min()) / 2, rising=True))
+        # a record of several pulses gives its worst: the fewest cycles, the lowest peak
+        figures = [pulse_figures(pulse) for pulse in split_pulses(time, diff, on, [1] * count, path)]
+        cycles, peak_hz, _ = min(figures, key=lambda figure: figure[0])
         lines.append(f"cycles_{name} = {cycles:.1f}")
         if peak_hz is not None:
             lines.append(f"spectral_peak_mhz_{name} = {peak_hz / 1e6:.1f}")
-        lines.append(f"peak_diff_mv_{name} = {peak_v * 1e3:.2f}")
+        lines.append(f"peak_diff_mv_{name} = {min(figure[2] for figure in figures) * 1e3:.2f}")
     return lines
 
 

@@ -71,10 +71,13 @@ def test_two_records_in_order(tmp_path):
     assert float(result["cycles_settled"]) == pytest.approx(13.5, abs=0.5)
 
 
-def test_two_pulses_in_one_record_fail(tmp_path):
-    pulse_record(tmp_path / "settled.raw", [gated_sine(), gated_sine()])
-    with pytest.raises(MeasureError, match="one ON pulse"):
-        cycles_figures(["settled", "--folder", str(tmp_path)])
+def test_two_pulses_in_one_record_give_the_worse(tmp_path):
+    pulse_record(tmp_path / "pulse.raw", [gated_sine(), gated_sine(frequency=CHANNEL_HZ / 2, amplitude=0.2)])
+    lines = cycles_figures(["pulse", "--folder", str(tmp_path)])
+    result = {key: float(value) for key, value in (line.split(" = ") for line in lines)}
+    assert result["cycles_pulse"] == pytest.approx(6.75, abs=0.5)
+    assert result["spectral_peak_mhz_pulse"] == pytest.approx(CHANNEL_HZ / 2e6, abs=30)
+    assert result["peak_diff_mv_pulse"] == pytest.approx(200, abs=1)
 
 
 def test_missing_vector_fails(tmp_path):
