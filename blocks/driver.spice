@@ -44,7 +44,7 @@ XENOBP1 ENOB ENT VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.74 as=1.74
 XENOBP2 ENOB DRVI VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XENOBN1 ENOB ENT ENOBM VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.18 as=2.18 pd=15.87 ps=15.87
 XENOBN2 ENOBM DRVI VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.18 as=2.18 pd=15.87 ps=15.87
-XENOP ENO ENOB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ 91 switches
+XENOP ENO ENOB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45  $ 92 switches
 XENON ENO ENOB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 * late copies of the enables for the kick compensators
 XENTLP ENTL ENT VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,7 +53,7 @@ XENOLP ENOL ENO VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 XENOLN ENOL ENO VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Kick compensators, two thirds on the early complement and a third on the late one,
-* which brackets the units' own timing; 4 for the 21 ENT units, 12 for the 91 ENO units.
+* which brackets the units' own timing; 4 for the 21 ENT units, 12 for the 92 ENO units.
 XKICKT1 ENTB NDRV VSS driver_kick
 XKICKT2 ENTB NDRV VSS driver_kick
 XKICKT3 ENTB NDRV VSS driver_kick
@@ -73,12 +73,21 @@ XKICKO12 ENOL NDRV VSS driver_kick
 
 * Stage 1: 0.66 mA at tt into 800 ohm, about 0.5 V. A 12 um LVT pair gives a gain of
 * about 2 at 4.5 GHz; at 4 um it was 1.2 and the chain lost the swing at ss 85 C.
-XPAIR1P S1N SP TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
-XPAIR1N S1P SN TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
+* Each side has its own tail, with a MIM capacitor between the two sources: the stage
+* passes the carrier but not the DC difference at SP/SN, which under mismatch can exceed
+* the carrier there, since the offsets of the ring's carrier path add up. The capacitor
+* takes up the difference within about 1 ns of ON.
+XPAIR1P S1N SP TAIL1P VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
+XPAIR1N S1P SN TAIL1N VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
 XLOAD1P VDD S1P VSS sky130_fd_pr__res_high_po_1p41 l=2.27
 XLOAD1N VDD S1N VSS sky130_fd_pr__res_high_po_1p41 l=2.27
-XTAIL1A TAIL1 ENT NDRV VSS driver_unit4
-XTAIL1B TAIL1 ENT NDRV VSS driver_unit4
+XTAIL1A TAIL1P ENT NDRV VSS driver_unit4
+XTAIL1B TAIL1N ENT NDRV VSS driver_unit4
+* source capacitor, about 0.29 pF
+XSOURCE1 TAIL1P TAIL1N sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* Shorts the capacitor while ENT is low, so that each pulse starts from the same state
+* whatever the last symbol's offset was.
+XSHORT1 TAIL1P ENT TAIL1N VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Stage 2: 1.07 mA into 500 ohm. With 8 units stage 3 no longer steered fully and the
 * settled swing at ss 85 C fell by 7%.
@@ -91,22 +100,27 @@ XTAIL2B TAIL2 ENT NDRV VSS driver_unit4
 XTAIL2C TAIL2 ENT NDRV VSS driver_unit4
 XTAIL2D TAIL2 ENT NDRV VSS driver_unit
 
-* Stage 3: 2.55 mA into 300 ohm, about 0.75 V on the output gates. The low load keeps
-* the follower gates' top near VDD at 4.5 GHz, which sets the headroom at 1.62 V.
-XPAIR3P S3N S2P TAIL3 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
-XPAIR3N S3P S2N TAIL3 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
+* Stage 3: 32 units, about 2.6 mA into 300 ohm, about 0.75 V on the output gates, on one
+* tail per side with a capacitor between the sources as in stage 1, so that the offsets
+* of stages 1 and 2 and the duty error of their limited carrier leave no DC difference on
+* the output gates. The low load keeps the follower gates' top near VDD at 4.5 GHz,
+* which sets the headroom at 1.62 V.
+XPAIR3P S3N S2P TAIL3P VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
+XPAIR3N S3P S2N TAIL3N VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03
 XLOAD3P VDD S3P VSS sky130_fd_pr__res_high_po_5p73 l=4
 XLOAD3N VDD S3N VSS sky130_fd_pr__res_high_po_5p73 l=4
-XTAIL3A TAIL3 ENO NDRV VSS driver_unit4
-XTAIL3B TAIL3 ENO NDRV VSS driver_unit4
-XTAIL3C TAIL3 ENO NDRV VSS driver_unit4
-XTAIL3D TAIL3 ENO NDRV VSS driver_unit4
-XTAIL3E TAIL3 ENO NDRV VSS driver_unit4
-XTAIL3F TAIL3 ENO NDRV VSS driver_unit4
-XTAIL3G TAIL3 ENO NDRV VSS driver_unit4
-XTAIL3H TAIL3 ENO NDRV VSS driver_unit
-XTAIL3I TAIL3 ENO NDRV VSS driver_unit
-XTAIL3J TAIL3 ENO NDRV VSS driver_unit
+XTAIL3A TAIL3P ENO NDRV VSS driver_unit4
+XTAIL3B TAIL3P ENO NDRV VSS driver_unit4
+XTAIL3C TAIL3P ENO NDRV VSS driver_unit4
+XTAIL3D TAIL3P ENO NDRV VSS driver_unit4
+XTAIL3E TAIL3N ENO NDRV VSS driver_unit4
+XTAIL3F TAIL3N ENO NDRV VSS driver_unit4
+XTAIL3G TAIL3N ENO NDRV VSS driver_unit4
+XTAIL3H TAIL3N ENO NDRV VSS driver_unit4
+* source capacitor, about 0.97 pF against this stage's larger gm
+XSOURCE3 TAIL3P TAIL3N sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* shorts the capacitor while ENO is low
+XSHORT3 TAIL3P ENO TAIL3N VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output. Each follower pulls its output up from S3 of its own phase and each pull-down
 * pulls it down from the other phase, so the sink's current is steered through the
@@ -138,13 +152,15 @@ XSINKO SINK ENO NDRV VSS driver_unit4
 * wire and well loads, estimated
 CWIRES1P S1P VSS 2f
 CWIRES1N S1N VSS 2f
-CWIRETAIL1 TAIL1 VSS 2f
+CWIRETAIL1P TAIL1P VSS 1f
+CWIRETAIL1N TAIL1N VSS 1f
 CWIRES2P S2P VSS 2f
 CWIRES2N S2N VSS 2f
 CWIRETAIL2 TAIL2 VSS 2f
 CWIRES3P S3P VSS 4f
 CWIRES3N S3N VSS 4f
-CWIRETAIL3 TAIL3 VSS 2f
+CWIRETAIL3P TAIL3P VSS 1f
+CWIRETAIL3N TAIL3N VSS 1f
 CWIRESINK SINK VSS 4f
 CWELLP OUTP VDD 20f
 CWELLN OUTN VDD 20f

@@ -238,3 +238,9 @@ carries it.
        amplifier. *Open* after 2 ns of PDB low.
      - rows sidelobe_after_long_lead, sidelobe_in_stream,
        sidelobe_after_short_power_down.
+   * - Carrier offsets
+     - Under mismatch the carrier path's offsets exceeded the ring's small
+       swing; the antenna held one level on four of eight tt dies.
+     - serious
+     - Driver stages 1 and 3 on one tail per side, MIM between the sources.
+     - rows carrier_under_mismatch_after_lead, carrier_under_mismatch_powered.

@@ -46,7 +46,7 @@ Each block is one hand-written SPICE subcircuit in `blocks/`, with the reason fo
 | ring | `ring.spice` | two current-mode stages (LVT pair, LVT latch pair on its own tail, PMOS loads behind drain switches that close one inverter ahead of the tails, their gate set by a replica loop so that the swing does not follow ITRIM, and pulled in from VDD after a cold start), the frozen-state clamps, one CML tap per stage with poly loads on NDRV tails, two CML gain stages from stage B's tap to RP/RN, and a clock buffer to CP/CN; RP = RN = VDD and no path current while ON is low |
 | swap | `swap.spice` | crossed transmission gates for BPSK on RP/RN's CML levels near VDD, where the PMOS carries the carrier; INV is latched while ON is high, through a clocked inverter so that the pin reaches gates only |
 | core | `core.spice` | ring and swap, the block to be drawn |
-| driver | `driver.spice` | three CML stages of rising current (about 0.66, 1.07 and 2.55 mA at tt on the driver bench, schematic) on kit poly loads and NDRV tails, into an NMOS push-pull per output (LVT follower with its body on its source, pull-down on the opposite phase, on a common sink), 100 ohm; the first two stages run while ON and PDB are high, the last stage and the sink only with DRV as well, so in trim mode the outputs rest together and carry no current |
+| driver | `driver.spice` | three CML stages of rising current (about 0.66, 1.07 and 2.55 mA at tt on the driver bench, schematic, before the third stage went from 31 to 32 units) on kit poly loads and NDRV tails, the first and the third on one tail per side with a MIM capacitor between their sources so that they pass no DC difference, into an NMOS push-pull per output (LVT follower with its body on its source, pull-down on the opposite phase, on a common sink), 100 ohm; the first two stages run while ON and PDB are high, the last stage and the sink only with DRV as well, so in trim mode the outputs rest together and carry no current |
 | prescaler | `prescaler.spice` | SCL divide-by-2, SCL-to-CMOS converter, five TSPC divide-by-2 stages; PEN low clamps every node |
 | headers | `headers.spice` | PDB-gated PMOS switches (L=0.18) on the core's and the driver's supply branches, so their leakage stays out of the standby power |
 

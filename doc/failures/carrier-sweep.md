@@ -53,4 +53,4 @@ The row stays unmet; the cold start needs a bias that comes up within the lead w
 
 The load switches close on ONX, one inverter ahead of the tails, OUTP's frozen-state clamp is 2 um wide, 15 fF from ONB to NTAIL cancels the tails' charge at ON, and the replica amplifier's tail is ITRIM / 4 with XCVBP at 17 x 17 (ring). The first sidelobe then reads -12.42 dBc at tt, code 127, 20 ns after PDB, -11.76 dBc 250 ns after PDB and -11.97 dBc in the stream, and -12.95 dBc at ff_hot, code 0, 20 ns after PDB (polarity pair and stream benches, run folder, schematic). The CI sign-off run's figures, with ss_cold, are in the README.
 
-Mismatch: in four of the eight tt runs of the pulse bench (samples 3, 4, 7 and 8, CI run) the ring runs at 20 to 120 mV of swing, one half-cycle larger than the other, the carrier path's offsets take over, and the antenna holds one level through the pulse: first sidelobe -2.2 to -9.6 dBc or none. The same samples on the ring before this mend (run folder, pulse bench at code 127) read -1.9 to -10.2 dBc or none, with the ring's swing decaying from 1 V through each pulse. The ring's running swing, small against VSW, is the open cause in both.
+Under mismatch this start left the carrier path's offsets in charge on several tt samples; the failure note on the antenna held at one level gives the cause and the driver's fix.
