@@ -26,7 +26,7 @@ The ring starts from a frozen state. While ON is low each stage holds OUT = 0 wi
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
 | IREF | in | 10 uA sunk from the microcontroller's bias, enabled with PDB, within 5% over process, supply and temperature (ss_cold runs at 9.5 uA, ff_hot at 10.5 uA) |
-| PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON; with 20 ns the bias has not settled everywhere, and pulses at 1.62 V, at ss with the passives low and at tt code 0 carry only 4.5 to 5.5 cycles (carrier bench in the CI sign-off run, schematic; rows `bias_startup` and `carrier_after_lead`) |
+| PDB | in | high = powered; rises at least 20 ns before ON, falls at least 2 ns after ON; with 20 ns the bias has not settled everywhere, and pulses at 1.62 V, at ss with the passives low and at tt code 0 carry only 3.5 to 5.5 cycles (carrier bench in the CI sign-off run, schematic; rows `bias_startup` and `carrier_after_lead`) |
 | ON | in | pulse window, 3.0 ns high for a pulse |
 | DRV | in | output stage enable; follows ON in mission mode, low in trim mode |
 | INV | in | BPSK polarity (INV = not DATA), latched while ON is high and held until PDB falls, since the swap follows INV again at ON's fall while the ring and driver still emit their last lobe; it drives gates only, so it may rest at either level while PDB is low |
@@ -66,30 +66,31 @@ The frequency rises with ITRIM at every corner by 1.31 to 1.45 from 75 to 107 uA
 
 The replica loop's phase margin (`signoff sim signoff/diegate.toml stability`, loop broken at the amplifier's output, codes 0 and 127, ON high and low, schematic) is in the table below. The stage's latch ratio at balance (`signoff sim benches/blocks/blocks.toml hysteresis --schematic`) is 1.23 and 1.17 at tt (codes 0 and 127), 1.19 and 1.22 at ss_cold and 1.31 and 1.13 at ff_hot, against the 1.3 of the architecture.
 
-The CI sign-off run (`.ci/run` on a clean clone, 2026-12-25, after the ring's start and kick were mended, IREF at each corner's value at the pin, schematic) gives:
+The CI sign-off run (`.ci/run` on a clean clone, 2026-12-26, after the driver's first and third stages were split for the carrier path's offsets, IREF at each corner's value at the pin, schematic) gives:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | function errors | 0 | 9 | 6 | macro |
 | ring periods per DIV period, codes 0 and 127 | 64 and 64 | 0 and 0 | 50 and 64 | macro |
 | trim search, nominal | code 127, 3646.2 MHz | code 127, no frequency | code 0, 4823.2 MHz | pulse |
-| pulse's spectral peak | 3947 MHz | 1352 and 2337 MHz | 4810 MHz | pulse |
-| differential peak | 431 mV | no first sidelobe to read, so no figure | 502 mV | pulse |
-| envelope rise90 | 0.73 ns | no figure | 0.53 ns | pulse |
+| pulse's spectral peak | 3946 MHz | 1355 and 2353 MHz | 4813 MHz | pulse |
+| differential peak | 429 mV | no first sidelobe to read, so no figure | 504 mV | pulse |
+| envelope rise90 | 0.75 ns | no figure | 0.54 ns | pulse |
 | first sidelobe | -12.4 dBc | no figure | -11.5 dBc | pulse |
-| BPSK error, DATA 0 pulse 5 ns after the DATA 1 pulse's power-down | 1.3 deg | no figure | 77.2 deg | pulse |
+| BPSK error, DATA 0 pulse 5 ns after the DATA 1 pulse's power-down | 1.2 deg | no figure | 77.6 deg | pulse |
 | first sidelobe, one pulse 20 ns after PDB from power-down, worse INV level | -12.4 dBc, code 127 | | -13.0 dBc, code 0 | polarity_pair |
-| first sidelobe, one pulse 250 ns after PDB, worse INV level, code 127 | -11.8 dBc (spectral peak 3558 MHz) | | | polarity_pair |
-| first sidelobe, second and third symbols of a stream 256 ns apart, code 127 | -12.0 dBc | | | stream |
-| first sidelobe, the same stream with 2 ns of PDB low between symbols | -9.2 dBc, code 127 | | -11.5 dBc, code 0 | stream |
+| first sidelobe, one pulse 250 ns after PDB, worse INV level, code 127 | -12.2 dBc (spectral peak 3561 MHz) | | | polarity_pair |
+| first sidelobe, second and third symbols of a stream 256 ns apart, code 127 | -12.3 dBc | | | stream |
+| first sidelobe, the same stream with 2 ns of PDB low between symbols | -9.1 dBc, code 127 | | -11.5 dBc, code 0 | stream |
 | replica loop phase margin | 56.0 deg | 46.5 deg | 62.4 deg | stability |
 | bias settling, code 0 / 127 | 49.1 / 26.8 ns | 41.8 / 90.6 ns | no ring cycles at code 127 | bias |
-| standby power | 0.026 uW | 0.022 uW | 1.42 uW | standby |
+| standby power | 0.025 uW | 0.022 uW | 1.42 uW | standby |
 | standby power, worst of 22 pin states, pins counted | 0.0056 uW | 0.0003 uW | 1.42 uW | standby_pins |
-| BPSK error, one pulse from each INV level's power-down, code 127 | 0.24 deg at 0 C | | | polarity_pair |
-| energy per pulse | 149.2 pJ | | | energy |
+| BPSK error, one pulse from each INV level's power-down, code 127 | 0.26 deg at 0 C | | | polarity_pair |
+| carrier cycles at the antenna, fewer of two pulses, per mismatch die, code 127: 20 ns after PDB / PDB held high | 10.5 to 12 / 9.5 to 11 | | | pulse_cycles |
+| energy per pulse | 149.3 pJ | | | energy |
 
-So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states`, `bpsk_after_power_down`, `sidelobe_after_lead`, `sidelobe_after_lead_fast`, `sidelobe_after_long_lead`, `sidelobe_in_stream` and `sidelobe_after_short_power_down_fast` are met on the schematic, and both planted faults are caught. A symbol 20 ns after PDB rises again from 2 ns of PDB low misses at tt (`sidelobe_after_short_power_down`): the trim DAC's start-up spike lifts NTAIL and the replica loop leaves VBP 30 mV low at ON (the failure note on the carrier's sweep). The pulse's frequency still follows the bias state at ON: 3967 MHz 20 ns after PDB and 3558 MHz 250 ns after at tt. In four of the eight tt mismatch runs of the pulse bench the ring's swing, 20 to 120 mV with one half-cycle larger than the other, falls under the carrier path's offsets and the antenna holds one level through the pulse (first sidelobe -2.2 to -9.6 dBc, or none); the ring before this mend, run on the same samples in the run folder (schematic), read -1.9 to -10.2 dBc or none. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at ff_hot (row `bpsk_opposition`). For pulses keyed from the powered operating point, the carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`, run before this mend); on the carrier rows (`signoff/carrier.toml`) 20 ns after PDB every case carries a carrier, but 9 of 12 give 4 to 5.5 cycles. At ss_cold the macro bench counts 9 events and the prescaler 0 ring periods in trim mode. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's value: 62.1 and 90.3 uA at codes 0 and 127 at tt, 33.6 and 48.4 at ss_cold, 131.8 and 194.4 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and at ss_cold the pulses 20 ns after PDB run at 1.4 and 2.3 GHz (the failure note on the pulse after the lead gives the ss_cold start-up). `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
+So `function_typical`, `standby_power`, `replica_stability` and the project's rows `standby_pin_states`, `bpsk_after_power_down`, `carrier_under_mismatch_after_lead`, `carrier_under_mismatch_powered`, `sidelobe_after_lead`, `sidelobe_after_lead_fast`, `sidelobe_after_long_lead`, `sidelobe_in_stream` and `sidelobe_after_short_power_down_fast` are met on the schematic, and both planted faults are caught. A symbol 20 ns after PDB rises again from 2 ns of PDB low misses at tt (`sidelobe_after_short_power_down`): the trim DAC's start-up spike lifts NTAIL and the replica loop leaves VBP 30 mV low at ON (the failure note on the carrier's sweep). The pulse's frequency still follows the bias state at ON: 3966 MHz 20 ns after PDB and 3561 MHz 250 ns after at tt. On each of the eight tt mismatch dies of the pulse bench at code 127 the antenna carries at least 8 carrier cycles in both pulses (table above): the driver's first and third stages pass no DC difference, so the offsets that the carrier path adds up under mismatch no longer hold the antenna at one level (the failure note on the antenna held at one level). On a second draw of eight dies (`--seed 2`, run folder, schematic) one die, whose ring swings only 66 mV peak-to-peak, gives 7.0 cycles. `function_typical` is met with PDB held high between the macro bench's slots; keyed with PDB low between pulses, as the pin table has it, a pulse that follows another fails its sign at ff_hot (row `bpsk_opposition`). For pulses keyed from the powered operating point, the carrier path keeps the ring's carrier to the antenna at every corner and crossing run (`doc/crossings.md`, run before this mend); on the carrier rows (`signoff/carrier.toml`) 20 ns after PDB every case carries a carrier, but 9 of 12 give 3.5 to 5.5 cycles. At ss_cold the macro bench counts 9 events and the prescaler 0 ring periods in trim mode. ITRIM moves 3.9 times from ss_cold to ff_hot at a fixed code (the ITRIM bench, `signoff sim benches/blocks/blocks.toml itrim`, IREF at each corner's value: 62.1 and 90.3 uA at codes 0 and 127 at tt, 33.6 and 48.4 at ss_cold, 131.8 and 194.4 at ff_hot), so the trim cannot reach 4492.8 MHz at ss_cold or ff_hot, and at ss_cold the pulses 20 ns after PDB run at 1.4 and 2.4 GHz (the failure note on the pulse after the lead gives the ss_cold start-up). `signoff/pending` lists every row that is not met, with its best figure and reason, and `doc/crossings.md` the crossings and mode changes.
 
 ## Tools
 
